@@ -9,41 +9,26 @@ lstorage VRECT STORAGETOP 0.5n
 rstorage STORAGETOP STORAGEMID 0.1
 cstorage STORAGEMID 0 100n
 
-* reference and enable
-vreference REFERENCE 0 {vref}
-rreference REFERENCE VREF 1k
+* enable
 renable VRECT EN 1k
 
-* bias with a probe on IBAMP
-xbias VRECT EN IBAMPBIAS IBPG BIASOK 0 bias
-vibamp IBAMP IBAMPBIAS 0
-rpowergood VRECT IBPG 1meg
-rbiasok BIASOK 0 100meg
-
-* regulator core with both loop breaks
-xcore VRECT VOUT FB FBAMP GATE GATEPASS VREF EN IBAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 regulator_core
+* bias and regulator core, with both loop breaks
+.include benches/regulator_setup.inc
 vprobefb FBAMP FB dc 0 ac 0
 iprobefb 0 FB dc 0 ac 0
 vprobegate GATEPASS GATE dc 0 ac 0
 iprobegate 0 GATE dc 0 ac 0
 
-* wire loads as in the top level
-cwireibamp IBAMP 0 30f
-cwirevref VREF 0 60f
-cwiregate GATE 0 20f
-cwirefb FB 0 10f
+* power-good load on the bias
+rpowergood VRECT IBPG 1meg
+rbiasok BIASOK 0 100meg
 
-* trim pins, each tied high or low through 1 kohm
+* trim pull-ups, open until a code sets them
 rpullup4 VOUT TRIM4 1e12
-rpulldown4 TRIM4 0 1k
 rpullup3 VOUT TRIM3 1e12
-rpulldown3 TRIM3 0 1k
 rpullup2 VOUT TRIM2 1e12
-rpulldown2 TRIM2 0 1k
 rpullup1 VOUT TRIM1 1e12
-rpulldown1 TRIM1 0 1k
 rpullup0 VOUT TRIM0 1e12
-rpulldown0 TRIM0 0 1k
 
 * load
 cload VOUT 0 1n
@@ -73,7 +58,7 @@ foreach code -16 0 15
     let pullup = 1e12 - (1e12 - 1e3)*bits[bit]
     let pulldown = 1e3 + (1e12 - 1e3)*bits[bit]
     alter rpullup$&bit = $&pullup
-    alter rpulldown$&bit = $&pulldown
+    alter rtrim$&bit = $&pulldown
     let bit = bit + 1
   end
 
@@ -88,8 +73,13 @@ foreach code -16 0 15
     let biasgood = (biascurrent gt 0.5e-6) * (v(BIASOK) gt 0.5*v(VRECT))
     let outputgood = (v(VOUT) gt 1.1) * (v(VOUT) lt 1.3)
     echo "case code $code load $load vout $&v(VOUT) gate $&v(GATE) ibamp $&biascurrent"
+    * A case that cannot be measured prints a failing margin, so it is never dropped.
     if biasgood * outputgood = 0
-      echo "case skipped, bias or output not running"
+      echo "case not measured, bias or output not running"
+      echo "phase_margin_deg = 0"
+      if $code = 0
+        echo "gate_margin_deg = 0"
+      end
       destroy all
       continue
     end
@@ -129,6 +119,9 @@ foreach code -16 0 15
       let crossoverkhz = crossover/1e3
       echo "phase_margin_deg = $&margin"
       echo "crossover_khz = $&crossoverkhz"
+    else
+      echo "no crossover found at FB"
+      echo "phase_margin_deg = 0"
     end
 
     * The trim code hardly moves the local loop through Cc, so GATE is broken
@@ -172,6 +165,9 @@ foreach code -16 0 15
       if (crossover > 0) & (phaseatcrossover > -999)
         let margin = 180 + phaseatcrossover
         echo "gate_margin_deg = $&margin"
+      else
+        echo "no crossover found at GATE"
+        echo "gate_margin_deg = 0"
       end
       meas ac capacitance find gatecapacitance at = 1e6
       if capacitance > 0

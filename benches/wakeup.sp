@@ -9,30 +9,18 @@ rstorage STORAGETOP STORAGEMID 0.1
 cstorage STORAGEMID 0 100n
 .ic v(STORAGEMID)=2.4 v(STORAGETOP)=2.4 v(VRECT)=2.4
 
-* reference
-vreference REFERENCE 0 {vref}
-rreference REFERENCE VREF 1k
-
 * enable edge at 1 us, 20 ns rise, following the rail
 benable ENABLESOURCE 0 v = v(VRECT)*min(max((time - 1u)/20n, 0), 1)
 renable ENABLESOURCE EN 10k
 
-* bias and regulator core at code 0
-xbias VRECT EN IBAMP IBPG BIASOK 0 bias
+* bias and regulator core at the nominal code, loop closed
+.include benches/regulator_setup.inc
+vclosefb FBAMP FB 0
+vclosegate GATEPASS GATE 0
+
+* power-good load on the bias
 rpowergood VRECT IBPG 1meg
 rbiasok BIASOK 0 100meg
-xcore VRECT VOUT FB FB GATE GATE VREF EN IBAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 regulator_core
-rtrim4 TRIM4 0 1k
-rtrim3 TRIM3 0 1k
-rtrim2 TRIM2 0 1k
-rtrim1 TRIM1 0 1k
-rtrim0 TRIM0 0 1k
-
-* wire loads as in the top level
-cwireibamp IBAMP 0 30f
-cwirevref VREF 0 60f
-cwiregate GATE 0 20f
-cwirefb FB 0 10f
 
 * 3 mA load
 rload VOUT 0 400
