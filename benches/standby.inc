@@ -40,5 +40,12 @@ let current_ua = current * 1e6
 let rect_ua = rect_current * 1e6
 echo "vout_v = $&vout"
 echo "rect_ua = $&rect_ua"
-echo "current_ua = $&current_ua"
+
+* A regulating macro must hold VOUT within 1% of 1.20 V for its current to count.
+let regulating = abs(vout - 1.2) lt 0.012
+if (output_required = 0) | regulating
+  echo "current_ua = $&current_ua"
+else
+  echo "VOUT is not within 1% of 1.20 V, no current"
+end
 .endc

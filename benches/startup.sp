@@ -8,31 +8,20 @@ cstore VRECT STORE_ESR 100n
 rstore_esr STORE_ESR STORE_ESL 0.1
 lstore STORE_ESL 0 0.5n
 
-* enable tied to the rail, nominal code, reference
+* enable tied to the rail
 ren EN VRECT 10k
-rtrim4 TRIM4 0 1k
-rtrim3 TRIM3 0 1k
-rtrim2 TRIM2 0 1k
-rtrim1 TRIM1 0 1k
-rtrim0 TRIM0 0 1k
-vref_source VREF_SOURCE 0 {vref}
-rref VREF_SOURCE VREF 1k
 
-* blocks as in the top level, with an ammeter in the IBAMP line
-xbias VRECT EN IBAMP IBPG BIASOK 0 bias
-vamp IBAMP_CORE IBAMP 0
-xcore VRECT VOUT FB FB GATE GATE VREF EN IBAMP_CORE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 regulator_core
+* bias and regulator core at the nominal code, loop closed
+.include benches/regulator_setup.inc
+vclosefb FBAMP FB 0
+vclosegate GATEPASS GATE 0
+
+* power-good as in the top level
 xpg VRECT VOUT VREF EN IBPG BIASOK PG 0 power_good
-cw_ibamp IBAMP 0 30f
-cw_ibpg IBPG 0 40f
-cw_biasok BIASOK 0 40f
-cw_vref VREF 0 60f
-cw_gate GATE 0 20f
-cw_fb FB 0 10f
+cpg PG 0 20f
 
 * unloaded output
 cload VOUT 0 1n
-cpg PG 0 20f
 .ends ramp_case
 
 * fast and slow rail ramps side by side
@@ -42,19 +31,23 @@ xfast supply_fast vout_fast ramp_case
 xslow supply_slow vout_slow ramp_case
 
 .control
-save vout_fast vout_slow v.xfast.vamp#branch v.xslow.vamp#branch
+save vout_fast vout_slow v.xfast.vibamp#branch v.xslow.vibamp#branch
 echo "startup: running 1 us and 1 ms rail ramps"
 tran 0.1u 1.2m 0 1u
 
-* take the bias current late and the output peak over the whole run
+* take the bias current and output late, and the output peak over the whole run
 let bias_fast = 0
 let bias_slow = 0
 let peak_fast = 0
 let peak_slow = 0
-meas tran bias_fast avg i(v.xfast.vamp) from=100u to=120u
-meas tran bias_slow avg i(v.xslow.vamp) from=1.15m to=1.2m
+let settled_fast = 0
+let settled_slow = 0
+meas tran bias_fast avg i(v.xfast.vibamp) from=100u to=120u
+meas tran bias_slow avg i(v.xslow.vibamp) from=1.15m to=1.2m
 meas tran peak_fast max v(vout_fast) from=0 to=1.2m
 meas tran peak_slow max v(vout_slow) from=0 to=1.2m
+meas tran settled_fast avg v(vout_fast) from=100u to=120u
+meas tran settled_slow avg v(vout_slow) from=1.15m to=1.2m
 
 * print only what was measured
 if bias_fast > 0
@@ -64,12 +57,20 @@ end
 if peak_fast > 0
   echo "vout_peak_v = $&peak_fast"
 end
+if settled_fast > 0
+  let error_mv = abs(settled_fast - 1.2) * 1000
+  echo "settle_error_mv = $&error_mv"
+end
 if bias_slow > 0
   let bias_ua = bias_slow * 1e6
   echo "bias_ua = $&bias_ua"
 end
 if peak_slow > 0
   echo "vout_peak_v = $&peak_slow"
+end
+if settled_slow > 0
+  let error_mv = abs(settled_slow - 1.2) * 1000
+  echo "settle_error_mv = $&error_mv"
 end
 .endc
 .end
