@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid sim plots test unit pending signoff rectifier-precharge clean
+.PHONY: all deps gmid sim plots test unit pending signoff rectifier-precharge crossings clean
 
 all: test
 
@@ -30,6 +30,10 @@ plots: deps
 # check the rectifier's efficiency from two pre-charges
 rectifier-precharge: deps
 	$(PYTHON) benches/rectifier_precharge.py
+
+# run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: deps
+	$(PYTHON) benches/crossings.py doc/crossings.md
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

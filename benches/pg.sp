@@ -64,8 +64,11 @@ cpg PG 0 20f
 .ends decay_case
 
 * rail held at the corner supply for the ramps
+* The 10 nF decouples the rail that the three ramp cases share, because ngspice
+* otherwise stalls on it at a PG edge.
 vrail rail_source 0 {vdd}
 rrail rail_source rail 1
+crail rail 0 10n
 
 * core reference ramps 0.55 V, 0.625 V, 0.55 V, so VOUT crosses the threshold twice at every code
 vramp ref_ramp 0 pwl(0 0.55 20u 0.55 220u 0.625 420u 0.55)
@@ -79,6 +82,12 @@ xunloaded rail_unloaded release vout_unloaded pg_unloaded decay_case
 xloaded rail_loaded release vout_loaded pg_loaded decay_case RLOAD=400
 .model precharge_switch sw vt=0.5 ron=1 roff=1e12
 vsupply_probe supply_probe 0 {vdd}
+
+* Start the operating point near the state that each case holds, because without
+* it the operating point needs ngspice's transient fallback at ss_cold.
+.nodeset v(vout_lowest)=1.065 v(vout_nominal)=1.1 v(vout_highest)=1.133 v(vout_unloaded)=1.2 v(vout_loaded)=1.2
+.nodeset v(xlowest.fb)=0.55 v(xnominal.fb)=0.55 v(xhighest.fb)=0.55 v(xunloaded.xtop.fb)=0.6 v(xloaded.xtop.fb)=0.6
+.nodeset v(pg_lowest)=0 v(pg_nominal)=0 v(pg_highest)=0 v(pg_unloaded)=1.2 v(pg_loaded)=1.2
 
 .control
 save vout_lowest vout_nominal vout_highest pg_lowest pg_nominal pg_highest ok_lowest ok_nominal ok_highest

@@ -101,6 +101,26 @@ A current-limited kick can make the first operating point with EN high harder to
 
 The new device shifts the fixed-seed mismatch draws of the devices after it, so individual trim samples change. The 40-sample trim bench at tt passes with a worst error of 0.285%. The pg bench at ss_cold needs 123 s of CPU against 90 s before.
 
+### Power-good tail headroom and matching
+
+At ss_cold with VOUT at 1.17 V the comparator's tail node sat at 22 mV and its device was in triode, so the tail carried 0.425 uA against a 0.409 uA reference instead of twice it, and the second stage lost its 2 to 1 margin over its sink. The short pgtrip bench, which drives VOUT and the rail directly so that it can run on mismatch samples, gave a 6.4 mV sigma on the rising trip at tt, a worst rising trip of 1.1881 V and a worst fall at 30 mV/us of 1.1397 V, both outside the window. The 2 um2 mirror devices and the 40 um2 pair set that sigma in about equal parts.
+
+The pair is now 240 um by 0.6 um (W/L 400, 144 um2) and the mirror 8 um by 2 um. The tail runs at 1.5 uA from a reference diode twice as wide as before, which keeps both in weak inversion. The tail node now sits at 40 mV at ss_cold and carries 0.95 uA, 78% of its 1.23 uA target, and the second stage beats its sink 2.4 to 1 there. The sigma on the rising trip is 3.3 mV at every corner.
+
+### Power-good delay after the larger pair
+
+The larger pair and mirror slowed the fall at 30 mV/us. With a 200 um by 1 um pair, an 8 um by 2 um mirror and second-stage device and a 1 uA tail, PG fell 25 mV below its static threshold at ss_cold, against 10 mV before. The first stage is limited by its gain there, because X must slew from near the rail down to the XD level while DIV passes VREF at only 15 mV/us. The tail was raised to 1.5 uA, the second-stage pMOS was made 4 um by 1 um (its mismatch is divided by the first stage's gain), and the hysteresis resistor was cut from 10 kohm to 1 kohm, which lifts the static fall by 4 mV. The comparator's own delay still gives about 7 mV of hysteresis on the slow ramps.
+
+A second-stage sink cut to 0.125 uA was also tried. At 3.3 V and 85 C the weak pull-up (about 180 nA) then held Y at 1.8 V, so PG never rose in the pg ramps at ff_hot. The sink stays at 0.25 uA.
+
+### Short power-good bench
+
+The first version of pgtrip stepped the rail from the supply down to 1.2 V in 2 us. The wide pair's gate-drain capacitance then pulled DIV down by about 15 mV and PG fell with VOUT still at 1.195 V. The rail now falls at 30 mV/us, as it does at 3 mA on the storage capacitor. The bench's fall at 30 mV/us comes 5 mV lower than the full pg bench's decay at 3 mA with the same circuit (1.1541 V against 1.1594 V at tt before the change), because its VOUT turns down abruptly at 1.2 V.
+
+### pg operating point at ss_cold
+
+At ss_cold the operating point of the pg bench failed gmin and source stepping and came only from ngspice's transient fallback. The bench now sets node hints (.nodeset) for each case's output, feedback node and PG level, and gmin stepping converges at every corner.
+
 ## Testbenches
 
 ### Inline comments on device lines
