@@ -52,7 +52,7 @@ foreach terminal VRECT xdut.vh
   let stress = (stress + other + abs(stress - other)) / 2
 end
 
-* take the largest over 100 cycles
+* take the largest from the carrier start to 100 cycles after steady
 let start = steady
 let finish = steady + 100 * period
 if steady = 0 or finish > duration
@@ -63,7 +63,7 @@ else
   echo "steady from $&start s with an EMF amplitude of $&amplitude_now V"
   let largest = -1
   let railmean = -1
-  meas tran largest max stress from=$&start to=$&finish > /dev/null
+  meas tran largest max stress from=0 to=$&finish > /dev/null
   meas tran railmean avg v(VRECT) from=$&start to=$&finish > /dev/null
   if largest > 0 and railmean > 3.2
     echo "gate_stress_v = $&largest"

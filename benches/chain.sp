@@ -2,11 +2,10 @@ jelvreg chain from the coil carrier to the core rail
 .include spice/jelvreg.spice
 
 .param fcarrier = 13.56meg
-* hold the rail at the supply, or at 2.85 V where the coil peak would pass 3.3 V
-.param rail_target = {min(vdd, 2.85)}
-.param peak_limit = 3.3
-.csparam rail_target = {min(vdd, 2.85)}
-.csparam peak_limit = 3.3
+* hold the rail at the corner supply, at most 3.25 V
+* The coil peak is left free and printed, because bridgestress judges the bridge devices.
+.param rail_target = {min(vdd, 3.25)}
+.csparam rail_target = {min(vdd, 3.25)}
 .param emf_start = 0.36
 
 * coil and tuning
@@ -22,11 +21,8 @@ cstore store 0 100n
 resr store store_mid 0.1
 lesl store_mid VRECT 0.5n
 
-* reader power control on the rail and on the coil peak
-bpeak 0 peak i = 1m * max(abs(v(AC1) - v(AC2)) - v(peak), 0)
-cpeak peak 0 1p
-rpeak peak 0 1meg
-berror error 0 v = min(rail_target - v(VRECT), peak_limit - v(peak))
+* reader power control on the rail
+berror error 0 v = rail_target - v(VRECT)
 bintegrate 0 integral i = 1e6 * v(error)
 cintegrate integral 0 1
 rintegrate integral 0 1g
@@ -49,7 +45,7 @@ cload VOUT 0 1n
 .ic v(store)={rail_target} v(VRECT)={rail_target} v(integral)={emf_start}
 
 .control
-save v(VOUT) v(VRECT) v(PG) v(amplitude) v(peak) v(AC1) v(AC2)
+save v(VOUT) v(VRECT) v(PG) v(amplitude) v(AC1) v(AC2)
 tran 1n 30u 0 1n
 
 * keep the main waveforms for the datasheet plot
@@ -62,15 +58,15 @@ meas tran rail_avg avg v(VRECT) from=$&window_start to=30u
 let ripple_start = 30u - 5 * period
 meas tran vout_max max v(VOUT) from=$&ripple_start to=30u
 meas tran vout_min min v(VOUT) from=$&ripple_start to=30u
-meas tran peak_diff max v(peak) from=$&window_start to=30u
+let coil = abs(v(AC1) - v(AC2))
+meas tran coil_peak max coil from=$&window_start to=30u
 meas tran emf_avg avg v(amplitude) from=$&window_start to=30u
 echo "rail_v = $&rail_avg"
 echo "emf_v = $&emf_avg"
-echo "peak_diff_v = $&peak_diff"
+echo "coil_peak_v = $&coil_peak"
 echo "vout_v = $&vout_avg"
 let rail_held = abs(rail_avg - rail_target) lt 0.05
-let peak_held = abs(peak_diff - peak_limit) lt 0.05
-if rail_held or peak_held
+if rail_held
   let error_mv = abs(vout_avg - 1.2) * 1000
   let ripple_mvpp = (vout_max - vout_min) * 1000
   echo "vout_error_mv = $&error_mv"

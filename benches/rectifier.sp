@@ -90,17 +90,19 @@ else
     echo "power measures failed or the rail drifted, no efficiency"
   end
 
-  * report the gate voltages beside it
+  * take the gate voltages from the carrier start
+  * The carrier starts at full amplitude on the charged rail at t = 0, where the gates see more
+  * than in steady state, so every figure below covers the run from t = 0 to the end of the window.
   let peak = -1
   let gs = -1
   let gd = -1
   let gw = -1
   let startmax = -1
   meas tran peak max differential from=$&start to=$&finish > /dev/null
-  meas tran gs max gatesource from=$&start to=$&finish > /dev/null
-  meas tran gd max gatedrain from=$&start to=$&finish > /dev/null
-  meas tran gw max gatewell from=$&start to=$&finish > /dev/null
-  meas tran startmax max gateany from=0 to=$&start > /dev/null
+  meas tran gs max gatesource from=0 to=$&finish > /dev/null
+  meas tran gd max gatedrain from=0 to=$&finish > /dev/null
+  meas tran gw max gatewell from=0 to=$&finish > /dev/null
+  meas tran startmax max gateany from=0 to=$&finish > /dev/null
   if peak > 0
     echo "peak_diff_v = $&peak"
   end

@@ -18,7 +18,7 @@ The clamp reference node had no capacitor of its own and followed the 2 V gate s
 
 ### Clamp level moving the wrong way over corners
 
-A clamp level set by a mirror of the replica current put the gate top 0.34 V below VRECT at ss_cold and 0.69 V below at ff_hot, because the mirror works at a 2 V drain and its gain changes with the corner. That gave either 3.32 V of gate stress at ss_cold (3.25 V, 3 mA) or 71% efficiency at ff_hot, where the off pMOS conducts backwards. The level now comes from a resistive divider under a diode-connected pMOS, switched on by FEED, so it is a fifth of VRECT less one pMOS threshold and moves little with the corner.
+A clamp level set by a mirror of the replica current put the gate top 0.34 V below VRECT at ss_cold and 0.69 V below at ff_hot, because the mirror works at a 2 V drain and its gain changes with the corner. That gave either 3.32 V of gate stress at ss_cold (3.25 V, 3 mA) or 71% efficiency at ff_hot, where the off pMOS conducts backwards. The level now comes from a resistive divider under a diode-connected pMOS, so it is a fifth of VRECT less one pMOS threshold and moves little with the corner.
 
 ### Efficiency window
 
@@ -28,9 +28,31 @@ An averaging window that was not a whole number of carrier cycles read the tank'
 
 The operating point failed with .ic on the storage capacitor at a 2.9 V precharge (tt) and at 3.25 V (ss_cold), and also with B-source probes built from abs() and max() of inner nodes. The fallback transient operating point then started the rail near 1 V, and the unlimited power control drove it to 4.1 to 4.5 V. The probes are now computed after the run, the precharge is a held source that releases after the operating point, and the integrator stops at plus or minus the starting amplitude.
 
-### Gate stress at an abrupt carrier start (open)
+In the first design the bridgestress operating point at ss_cold still converged only through the transient fallback. CLAMP and its divider then hung from a switch that is open without the carrier. With the divider always on (below), the bridgestress and rectifier operating points converge without the fallback at tt, ss_cold and ff_hot.
 
-When the carrier starts at full amplitude on a charged rail, the pMOS gates see 3.7 to 3.9 V within the first 2 us at 3.0 V and 1 mA, and 4.3 V at ss_cold with 3.25 V and 3 mA. The gates rest at VRECT, the clamp bias and VG take a few microseconds to form, and with VG still at VSS the AC nodes dip to about -0.5 V. A faster clamp bias (three times the divider current, a 0.5 pF hold capacitor, clamps three times wider) and a smaller VG capacitor cut the peak only to 3.4 to 3.8 V and cost 2 to 4 points of efficiency, so they were not kept. The rectifier bench prints the largest start-up value as pmos_gate_start_max_v. This is not fixed.
+### Gate stress at a carrier start
+
+When the carrier starts at full amplitude on a charged rail, the AC nodes fall from near VRECT to below VSS in the first cycle, before VG and the clamp level have formed. In the first design the gates rested at VRECT, the clamp divider was switched on by FEED and needed about 8 us (2.4 pF through 3.2 Mohm) to reach its level, and VG needed about 14 us through XRF. At ss_cold with 3.25 V and 3 mA the AC nodes dipped to -0.8 V while the gates rose 0.3 V above VRECT, and the gate-source voltage reached 4.31 V at 1.6 us. At 3.0 V and 1 mA it reached 3.82, 3.89 and 3.74 V (tt, ss_cold, ff_hot). The steady-state figures that the benches printed then missed this, so the rectifier and bridgestress benches now take every gate figure from t = 0.
+
+Four changes were tried. The figures of the first row come from the rectifier bench as it stood then. The figures marked short come from 6 us ngspice runs of the bridgestress or rectifier circuit outside signoff, which cover the start but not the steady state. The others come from `signoff sim` runs of the named bench on the schematic, one corner at a time.
+
+| Change | Start figures | Result |
+|---|---|---|
+| Three times the divider current, a 0.5 pF hold capacitor, clamps three times wider and a smaller VG capacitor | 3.4 to 3.8 V | Dropped. It cost 2 to 4 points of efficiency. |
+| A 13 Mohm leg from CLAMP to VSS that is always on beside the switched divider, a 5 pF capacitor from FEED to VG (XCK) and 3.75 pF pump capacitors | bridgestress 3.68, 3.76 and 3.60 V, rectifier 3.35 V at ss_cold (short) | Dropped. At 0.17 uA the diode and resistor drops both shrink, so CLAMP rests 0.43 V above its running level. With XCK, VG forms in four cycles. |
+| The whole divider always on at 0.3 uA (1 um diode, 1.6 and 6.4 Mohm), 10 Mohm pull-ups, XCK, 7.4 pF pump capacitors and 1.9 pF coupling | bridgestress 3.27 V at ss_cold, rectifier 2.79 V at tt and 2.71 V at ff_hot | Dropped. Efficiency fell to 82.7% at tt and 61.9% at ff_hot, because the 10 um clamps now ran at a fifth of their current, the gate top fell by 0.09 V and the off pMOS conducted backwards. |
+| As above with 2 um clamps, 1.7 pF coupling and a switch (XMCX) that shorts 2 Mohm of the divider while FEED is low | see below | Kept. |
+
+The 2 um clamps restore the current density of the first design, so the gate top and the efficiency return to within 1.5 points of their earlier values. Until FEED has formed, XMCX holds the clamp about 0.1 V lower, and the smaller coupling capacitor narrows the gate swing. Together they keep both ends of the swing inside the limits during the three cycles before VG has formed. The clamp then settles with a time constant of about 3 us.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rectifier | efficiency_pct | 85.11 | 86.70 | 72.00 |
+| rectifier | pmos_gate_start_max_v | 2.81 | 2.88 | 2.78 |
+| bridgestress | gate_stress_v | 3.15 | 3.24 | 3.11 |
+| offstate | current_ua | 0.69 | 0.57 | 0.91 |
+
+The divider and the pull-ups now draw current without the carrier. The off-state current of the whole macro at 85 C and 3.3 V rose from 0.012 to 0.024 uA to 0.57 to 0.91 uA, which uses most of the 1 uA of the offstate row at ff_hot, and the quiescent bench reads 40.3 uA at tt against 39.9 uA before. The rectifier bench at 3.0 V meets its row with about 0.4 V to spare, but bridgestress at 3.25 V and ss_cold keeps only 56 mV. Its largest value occurs in the second cycle after the start, while a bridge pMOS conducts with its AC node at 3.47 V and its gate at 0.23 V (short run).
 
 ## Regulator core
 
@@ -109,7 +131,9 @@ signoff reads a `*` after a device as part of the line, so a size comment writte
 
 ### Chain rail at the fast corner
 
-The chain testbench first aimed the rail at the corner supply and let a peak detector cap the coil's differential peak at 3.3 V. At ff_hot the rail started at 3.3 V and had to fall about 0.4 V through a 1 mA load, which takes longer than the 30 us run, so the rail was still drifting and no figure was printed. The rail target is now the corner supply or 2.85 V, whichever is lower. At 1 mA that keeps the peak at 3.30 V, and the peak control stays in place as a limit.
+The chain testbench first aimed the rail at the corner supply and let a peak detector cap the coil's differential peak at 3.3 V. At ff_hot the rail started at 3.3 V and had to fall about 0.4 V through a 1 mA load, which takes longer than the 30 us run, so the rail was still drifting and no figure was printed. A later version held the rail at 2.85 V, which left the macro untested with the carrier between 2.85 and 3.3 V.
+
+The rail target is now the corner supply or 3.25 V, whichever is lower, and the testbench starts the storage capacitor at that target. The coil is no longer capped, because the bridgestress bench judges the bridge devices at 3.25 V and 3 mA. The testbench prints the coil's differential peak as coil_peak_v (2.84 V at tt and 3.69 V at ff_hot, schematic, `signoff sim` chain runs). At ff_hot the rail is held at 3.255 V and the output error is 0.38 mV. It prints no output figures when the rail is more than 50 mV from its target.
 
 ### Comparisons in control scripts
 
