@@ -16,8 +16,4 @@ xladder VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_ladder
 * GATE stays damped at 3 mA, where the pass gm is 30 times its ladder-only value.
 XCC CC VOUT cap_cmim w=45u l=45u ; 3 pF, crossover near 150 kHz with gm1 of 6 uS
 
-* estimated wire loads
-cw_cc CC VSS 20f
-cw_gatepass GATEPASS VSS 30f
-cw_vout VOUT VSS 50f
 .ends regulator_core
