@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid sim plots test unit pending signoff rectifier-precharge clean
+.PHONY: all deps gmid layout layout-plot sim plots test unit pending signoff rectifier-precharge clean
 
 all: test
 
@@ -18,8 +18,16 @@ deps:
 gmid: deps
 	$(PYTHON) benches/gmid.py doc/gmid
 
+# draw the regulator core into build/gds
+layout:
+	$(PYTHON) layout/regulator_core.py
+
+# redraw the layout plot in doc/
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py
+
 # run the whole macro from the carrier at tt
-sim: deps
+sim: deps layout
 	signoff sim signoff/jelvreg.toml chain --corner tt
 
 # redraw the datasheet plot from the last 'make sim'
@@ -46,7 +54,7 @@ signoff:
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: unit pending
+test: unit pending layout
 	@$(MAKE) --no-print-directory signoff
 
 clean:
