@@ -122,3 +122,57 @@ The trim bench first took every point as a separate operating point, and each ne
 ### Time step at the power-good falling edge
 
 At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail node at the instant PG fell, where the hysteresis switch makes the comparator regenerative, so the row had no falling edge. A 10 ohm resistor across the 0.5 nH ESL of the storage model cured it. It damps the ESL only above about 3 GHz and leaves the model unchanged at the carrier and below. A maximum step of 0.5 us instead of 2 us also cured it, at about twice the CPU time, and both gave the same falling edge (1.1644 V).
+
+## Layout of the regulator core
+
+The regulator core is drawn by layout/regulator_core.py, which takes the kit's KLayout PCells for the devices and places them with gdstk. `make layout` writes build/gds/regulator_core.gds, `make layout-plot` redraws doc/regulator_core_layout.png, and `signoff run signoff/regulator_core.toml --only drc,lvs` checks the block in about 20 seconds. The core is laid out in four rows with a routing channel above each row and one below the last:
+
+| Row | Contents |
+|---|---|
+| pMOS | pass device, VRECT well (enable, shutdown and bias devices, mirror loads), one well each for XMPCASF and XMPCASR, TAIL well with the input pair, VOUT well with the MSB inverter pMOS |
+| nMOS | cascodes, shields, folding sinks, reference, shield stack, enable devices, MSB inverter nMOS and trim switches |
+| ladder | the 77 rppd units in series order, with two dummies at each end |
+| passive | amplifier resistors as straight segments in series, and Cc |
+
+The input pair is eight two-finger units in the order ABBAABBA, the folding sinks are ABBA and the mirror loads ABBAABBAABBA, each with a dummy unit at both ends. Every pin runs on Metal2 to a Metal3 track of its net in the channel on its side, and nets that reach more than one channel join on a vertical Metal4 trunk. A device added to the error amplifier goes into the list of its well in the script, and its nets are routed with the rest. Long resistors are drawn as straight segments, which LVS merges back into the schematic's single device.
+
+The pass device (24 fingers of 20 um) has a Metal2 strap along each source and drain finger, with a Via1 every 0.5 um, and each finger has its own Metal2 stub into a 4 um Metal3 bus (VOUT above the row, VRECT below it). The VRECT and VOUT ports are labelled on these buses. The SG13G2 Process Specification (Section 2.15, Maximum Current Densities) gives the limits below, for 11 years at 105 C, so they hold with margin at 85 C.
+
+| Layer | Limit | Load at 3 mA |
+|---|---|---|
+| Metal3 bus (2 mA/um) | 8 mA for the 4 um bus | 3 mA |
+| Metal2 stub, 0.3 um wide (0.6 mA for 0.2 to 0.3 um) | 0.6 mA | 0.25 mA (3 mA over 12 drain fingers) |
+| Via2 (0.4 mA each), two per stub | 0.8 mA | 0.25 mA |
+| Via1 (0.4 mA each), about 40 per finger | 16 mA | 0.25 mA |
+| Contact (0.3 mA each), about 50 per finger | 15 mA | 0.25 mA |
+
+The Metal3 rule of 2 mA/um sets the bus width, which must be at least 1.5 um for 3 mA.
+
+### Estimated wire loads in LVS
+
+The first LVS run refused the schematic because its estimated wire loads (cw_cc, cw_gatepass, cw_vout) are ideal capacitors, which can't be drawn. They were removed from spice/regulator_core.spice, because the extracted netlist now carries the wiring capacitance.
+
+### Via pads below the minimum metal area
+
+The first DRC run found two Metal3 and two Metal4 pads of 0.3 um by 0.3 um in the via stacks that bring the plates of Cc down to Metal2, below the minimum area of 0.144 um2 (M3.d, M4.d). Every via stack now has pads of 0.3 um by 0.5 um.
+
+### Stubs crossing in a channel
+
+The first routing found no place for a gate stub of NCAS from the nMOS row, because the pass device's source stubs, one every 1.76 um, cross the same channel from above. The tracks of each channel are now ordered so that nets fed from the row above run high and nets fed from below run low, and a stub is kept clear only of the stubs whose vertical extent overlaps its own.
+
+### Operating points of the extracted core
+
+On the extracted core, the loop testbench at tt found its first operating point but then failed dynamic gmin stepping, true gmin stepping and source stepping at code -16 and 10 uA, with singular-matrix warnings on the joints between resistor segments and inside the rppd models. The fallback transient operating point had not finished after 5 minutes. The schematic converges by dynamic gmin stepping in every case. Neither removing the floating resistor bodies that the extraction keeps, nor merging the resistor segments back into single devices, nor removing the dummies made the operating point converge. A shunt of 1 pS from every node to ground (gshunt=1e-12) makes every operating point converge by dynamic gmin stepping, and the 15 cases then take about 2 minutes. The shunt adds at most 3.3 pA at any node, far below the currents that the testbenches measure. It is set in the [spice] options of signoff/regulator_core.toml, and the macro configuration needs the same option to simulate the extracted core.
+
+### Extracted loop margins
+
+The loop testbench on the extracted core (`signoff sim signoff/regulator_core.toml loop --corner tt`, with gshunt) and the dropout testbench on the extracted core (`signoff sim signoff/jelvreg.toml dropout --corner tt`) are compared below with schematic runs of the same testbenches at tt.
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| Least phase margin, loop broken at FB | 64.4 deg | 68.8 deg |
+| Least phase margin, loop broken at GATE | 59.0 deg | 54.4 deg |
+| Pass gate capacitance at 1 MHz | 0.61 to 0.92 pF | 0.43 to 0.68 pF |
+| Dropout line droop (dropout testbench) | 0.0065% | 0.0065% |
+
+The GATE margin is least at 1 mA in both. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core. This does not come from the device split, because a separate AC run gave the same gate capacitance (0.579 pF at a 1.84 V gate, 1.2 V drain) for one 24-finger device and for 24 one-finger devices. The cause is not found yet.
