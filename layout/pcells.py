@@ -1,12 +1,10 @@
 # Kit device cells
-#
-# Run as: klayout -zz -r layout/pcells.py, with PCELL_SPECS naming a JSON list of
-# [cell name, PCell name, parameters] and PCELL_GDS the file to write.
 import json
 import os
 
 import pya
 
+# read the cell list that layout/regulator_core.py wrote
 with open(os.environ["PCELL_SPECS"]) as handle:
     specs = json.load(handle)
 
@@ -22,6 +20,7 @@ for name, pcell, params in specs:
     cell = layout.create_cell(name)
     cell.copy_tree(variant)
     holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
-    print(f"pcells: {name} ({pcell} {params})")
+    print(f"pcells: {name}")
 
+# write them for gdstk to read back
 layout.write(os.environ["PCELL_GDS"])

@@ -1,8 +1,4 @@
 # Regulator core layout plot
-#
-# Run as: klayout -zz -r layout/plot_layout.py (make layout-plot). It renders
-# build/gds/regulator_core.gds into doc/regulator_core_layout.png and writes a
-# text chunk into the PNG header that names this script as its generator.
 import os
 import struct
 import zlib
@@ -27,10 +23,12 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
+extent = view.cellview(0).layout().top_cell().dbbox()
+view.zoom_box(extent.enlarged(extent.width() * 0.03, extent.height() * 0.03))
 view.save_image(PNG, 1000, 760)
 
-# put the generator note into the PNG header
+# Put the generator note into a text chunk right after the PNG header, so that
+# the image says what made it.
 with open(PNG, "rb") as handle:
     data = handle.read()
 payload = b"Comment\x00" + NOTE.encode()

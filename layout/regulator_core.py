@@ -80,46 +80,34 @@ def via(cell, x, y, lower, upper):
 
 
 class Pin:
-    """A Metal2 stub start: net, x range, y and the channel side (+1 above, -1 below)."""
+    """Where a Metal2 stub starts: net, x range, y and side (+1 to the channel above, -1 below)."""
 
-    def __init__(self, net, x0, x1, y, side, width=STUB, fixed=False):
-        self.net, self.x0, self.x1, self.y, self.side = net, x0, x1, y, side
-        self.width, self.fixed = width, fixed
+    def __init__(self, net, x0, x1, y, side, fixed=False):
+        self.net, self.x0, self.x1, self.y, self.side, self.fixed = net, x0, x1, y, side, fixed
 
-    def moved(self, dx, dy, flip=False):
-        side = -self.side if flip else self.side
-        return Pin(self.net, self.x0 + dx, self.x1 + dx, self.y + dy, side, self.width, self.fixed)
+    def moved(self, dx, dy):
+        return Pin(self.net, self.x0 + dx, self.x1 + dx, self.y + dy, self.side, self.fixed)
 
 
 class Block:
-    """Geometry in a cell of its own, its extent and its pins."""
+    """Geometry in a cell of its own, its extent, its pins and the Metal4 that trunks must avoid."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.extent = None
-        self.children = []
+        self.obstacles = []
 
     def bbox(self):
-        if self.extent:
-            return self.extent
-        return self.cell.bounding_box()
+        return self.extent or self.cell.bounding_box()
 
-    def place(self, parent, x, y, flip=False):
-        """Place this block in parent with its lower left corner at (x, y)."""
+    def place(self, parent, x, y):
+        """Place this block in parent with its lower left corner at (x, y), and return its right edge."""
         (x0, y0), (x1, y1) = self.bbox()
-        if flip:
-            dx, dy = x - x0, y + y1
-            parent.cell.add(gdstk.Reference(self.cell, (dx, dy), x_reflection=True))
-            for pin in self.pins:
-                parent.pins.append(Pin(pin.net, pin.x0 + dx, pin.x1 + dx, dy - pin.y, -pin.side,
-                                       pin.width, pin.fixed))
-        else:
-            dx, dy = x - x0, y - y0
-            parent.cell.add(gdstk.Reference(self.cell, (dx, dy)))
-            for pin in self.pins:
-                parent.pins.append(pin.moved(dx, dy))
-        parent.children.append(self.cell)
+        dx, dy = x - x0, y - y0
+        parent.cell.add(gdstk.Reference(self.cell, (dx, dy)))
+        parent.pins += [pin.moved(dx, dy) for pin in self.pins]
+        parent.obstacles += [(a + dx, b + dx) for a, b in self.obstacles]
         return x + (x1 - x0)
 
 
@@ -164,15 +152,15 @@ def kit(pcell, **params):
 
 # transistors
 class Mos:
-    def __init__(self, name, kind, drain, gate, source, w, l, ng, flip=False, stripes=False):
+    def __init__(self, name, kind, drain, gate, source, w, l, ng, stripes=False):
         self.name, self.kind = name, kind
         self.drain, self.gate, self.source = drain, gate, source
-        self.w, self.l, self.ng, self.flip, self.stripes = w, l, ng, flip, stripes
+        self.w, self.l, self.ng, self.stripes = w, l, ng, stripes
         pcell = "pmosHV" if kind == "p" else "nmosHV"
-        self.pcell = kit(pcell, w=fmt(w), l=fmt(l), ng=ng)
+        self.pcell = kit(pcell, w=microns(w), l=microns(l), ng=ng)
 
 
-def fmt(value):
+def microns(value):
     return f"{value:g}u"
 
 
@@ -220,7 +208,6 @@ def draw_mos(device, cells):
     block.extent = ((-0.62, -0.62), (stripes[-1] + 0.15 + 0.62, top + 0.62))
     block.active = stripes[-1] + 0.15
     block.height = top
-    block.kind = device.kind
     return block
 
 
@@ -241,7 +228,7 @@ def draw_group(name, kind, body, devices, cells, tie_side=+1, gap=1.4):
     tallest = 0.0
     for device in devices:
         part = draw_mos(device, cells)
-        part.place(block, x - 0.62, -0.62, flip=device.flip)
+        part.place(block, x - 0.62, -0.62)
         x += part.active + gap
         tallest = max(tallest, part.height)
     left, right = -1.4, x - gap + 0.8
@@ -279,7 +266,7 @@ def interdigitate(name, kind, pattern, first, second, dummy, w, l):
 class Resistor:
     def __init__(self, pcell, w, l, top, bottom):
         self.pcell, self.w, self.l, self.top, self.bottom = pcell, w, l, top, bottom
-        self.cell = kit(pcell, w=fmt(w), l=fmt(l), b=0)
+        self.cell = kit(pcell, w=microns(w), l=microns(l), b=0)
 
 
 def chain(pcell, w, segment, count, start, end, name):
@@ -342,7 +329,7 @@ def draw_capacitor(name, top_net, bottom_net, side, cells):
     """Cc on cap_cmim, its top plate brought out on TopMetal1 and its bottom plate on a Metal5 tab."""
     block = Block(name)
     cell = block.cell
-    cell.add(gdstk.Reference(cells[kit("cmim", w=fmt(side), l=fmt(side))], (0, 0)))
+    cell.add(gdstk.Reference(cells[kit("cmim", w=microns(side), l=microns(side))], (0, 0)))
 
     # bottom plate tab
     box(cell, METAL5, 5.0, side, 9.0, side + 4.5)
@@ -363,14 +350,10 @@ def draw_capacitor(name, top_net, bottom_net, side, cells):
 
 # rows, channels and trunks
 def place_row(name, parts, gap=3.0):
-    """Blocks side by side; returns the row block."""
     row = Block(name)
     x = 0.0
     for part in parts:
         x = part.place(row, x, 0.0) + gap
-    row.obstacles = []
-    for part in parts:
-        row.obstacles += getattr(part, "obstacles", [])
     return row
 
 
@@ -387,7 +370,7 @@ def assemble(top, rows, wide, ports):
             pin.x0 -= x0
             pin.x1 -= x0
             pin.y -= y0
-        row.shift = -x0
+        row.obstacles = [(a - x0, b - x0) for a, b in row.obstacles]
     channels = [[] for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
         for pin in row.pins:
@@ -447,9 +430,7 @@ def assemble(top, rows, wide, ports):
         for _, pin in stubs:
             reach.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
     trunks = {}
-    obstacles = []
-    for row in rows:
-        obstacles += [(a + row.shift, b + row.shift) for a, b in row.obstacles]
+    obstacles = [span for row in rows for span in row.obstacles]
     for net in sorted(reach, key=lambda n: -len(reach[n])):
         if len(reach[net]) < 2:
             continue
@@ -500,11 +481,11 @@ def assemble(top, rows, wide, ports):
         box(top.cell, METAL3_PIN, min(xs) - 0.4, y - width / 2, max(xs) + 0.4, y + width / 2)
         top.cell.add(gdstk.Label(port, ((min(xs) + max(xs)) / 2, y), layer=30, texttype=2))
 
-    # report nets that reach a single stub
+    # stop on a net with a single pin, which would be an open
     for net, where in reach.items():
         count = sum(len(xs) for xs in where.values()) - (len(where) if net in trunks else 0)
         if count < 2 and net not in ports:
-            print(f"regulator_core: warning: net {net} has one pin")
+            raise SystemExit(f"regulator_core: net {net} has only one pin")
 
 
 def _spread(x0, x1):
@@ -619,7 +600,7 @@ def main():
     inverter = Mos("XMINVP", "p", "MSBON", "TRIM4", "VOUT", 1, 0.5, 1)
     resistors = amplifier_resistors()
     units = ladder()
-    kit("cmim", w=fmt(45), l=fmt(45))
+    kit("cmim", w=microns(45), l=microns(45))
     cells = kit_cells(list(KIT.values()))
 
     # pMOS row: pass device, amplifier wells, MSB inverter
