@@ -162,7 +162,7 @@ The first routing found no place for a gate stub of NCAS from the nMOS row, beca
 
 ### Operating points of the extracted core
 
-On the extracted core, the loop testbench at tt found its first operating point but then failed dynamic gmin stepping, true gmin stepping and source stepping at code -16 and 10 uA, with singular-matrix warnings on the joints between resistor segments and inside the rppd models. The fallback transient operating point had not finished after 5 minutes. The schematic converges by dynamic gmin stepping in every case. Neither removing the floating resistor bodies that the extraction keeps, nor merging the resistor segments back into single devices, nor removing the dummies made the operating point converge. A shunt of 1 pS from every node to ground (gshunt=1e-12) makes every operating point converge by dynamic gmin stepping, and the 15 cases then take about 2 minutes. The shunt adds at most 3.3 pA at any node, far below the currents that the testbenches measure. It is set in the [spice] options of signoff/regulator_core.toml, and the macro configuration needs the same option to simulate the extracted core.
+On the extracted core, the loop testbench at tt found its first operating point but then failed dynamic gmin stepping, true gmin stepping and source stepping at code -16 and 10 uA, with singular-matrix warnings on the joints between resistor segments and inside the rppd models. The fallback transient operating point had not finished after 5 minutes, in two runs. The one operating point that did converge put VOUT 2.8 mV below the schematic's. The schematic converges by dynamic gmin stepping in every case. Neither removing the floating resistor bodies that the extraction keeps, nor merging the resistor segments back into single devices, nor removing the dummies made the operating point converge. A shunt of 1 pS from every node to ground (gshunt=1e-12) makes every operating point converge by dynamic gmin stepping, and the 15 cases then take about 2 minutes. With the shunt, the extracted VOUT agrees with the schematic's within 0.02 mV in every case. The shunt adds at most 3.3 pA at any node, far below the currents that the testbenches measure. It is set in the [spice] options of signoff/regulator_core.toml, and the macro configuration needs the same option to simulate the extracted core.
 
 ### Extracted loop margins
 
@@ -175,4 +175,4 @@ The loop testbench on the extracted core (`signoff sim signoff/regulator_core.to
 | Pass gate capacitance at 1 MHz | 0.61 to 0.92 pF | 0.43 to 0.68 pF |
 | Dropout line droop (dropout testbench) | 0.0065% | 0.0065% |
 
-The GATE margin is least at 1 mA in both. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core. This does not come from the device split, because a separate AC run gave the same gate capacitance (0.579 pF at a 1.84 V gate, 1.2 V drain) for one 24-finger device and for 24 one-finger devices. The cause is not found yet.
+The GATE margin is least at 1 mA in both. The whole run of signoff/regulator_core.toml on the extracted core gives a least FB margin of 73.4 deg at ss_cold and 61.9 deg at ff_hot, and a least GATE margin of 56.5 deg at ss_cold and 50.5 deg at ff_hot. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core. This does not come from the device split, because a separate AC run gave the same gate capacitance (0.579 pF at a 1.84 V gate, 1.2 V drain) for one 24-finger device and for a one-finger device with m=24. The cause is not found yet.
