@@ -175,4 +175,4 @@ The loop testbench on the extracted core (`signoff sim signoff/regulator_core.to
 | Pass gate capacitance at 1 MHz | 0.61 to 0.92 pF | 0.43 to 0.68 pF |
 | Dropout line droop (dropout testbench) | 0.0065% | 0.0065% |
 
-The GATE margin is least at 1 mA in both. The whole run of signoff/regulator_core.toml on the extracted core gives a least FB margin of 73.4 deg at ss_cold and 61.9 deg at ff_hot, and a least GATE margin of 56.5 deg at ss_cold and 50.5 deg at ff_hot. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core, which leaves the local loop through Cc less damped. The kit's MOS models add an estimate of the overlap and fringe capacitance of the drawn device when pre_layout=1, which the schematic uses by default, and the extracted netlist sets pre_layout=0. An AC run of the pass device alone, at a 1.84 V gate and a 1.2 V drain, gave 0.579 pF with pre_layout=1 and 0.377 pF with pre_layout=0, the same for one 24-finger device as for one-finger devices with m=24. The extraction adds only 55 fF of wiring capacitance on GATEPASS, so most of the kit's estimate is not replaced.
+The GATE margin is least at 1 mA in both. The whole run of signoff/regulator_core.toml on the extracted core gives a least FB margin of 73.4 deg at ss_cold and 61.9 deg at ff_hot, and a least GATE margin of 56.5 deg at ss_cold and 50.5 deg at ff_hot. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core, which is the likely cause of the lower GATE margin. The kit's MOS models add an estimate of the overlap and fringe capacitance of the drawn device when pre_layout=1, which the schematic uses by default, and the extracted netlist sets pre_layout=0. An AC run of the pass device alone, at a 1.84 V gate and a 1.2 V drain, gave 0.579 pF with pre_layout=1 and 0.377 pF with pre_layout=0, the same for one 24-finger device as for one-finger devices with m=24. The extraction adds only 55 fF of wiring capacitance on GATEPASS, so most of the kit's estimate is not replaced.
