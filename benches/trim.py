@@ -10,9 +10,9 @@ TARGET_V = 1.200
 TRIM_TEMP = 27
 TRIM_RAIL = 2.4
 TRIM_LOAD = 1e-3
-RAIL_SWEEP = "vrail 1.8 3.3 0.3"
-LOAD_SWEEP = "iload 0 3m 1m"
-SWEEP_POINTS = 6 * 4
+RAILS = (1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
+LOADS = (0.0, 1e-3, 2e-3, 3e-3)
+SWEEP_POINTS = len(RAILS) * len(LOADS)
 TEMPS = (0, 27, 85)
 CODES = range(-16, 16)
 ENDS = (-16, 0, 15)
@@ -25,6 +25,25 @@ SWEEP = re.compile(r"^sweep (\S+) vout=(\S+) ibias=(\S+)\s*$")
 
 class BenchError(Exception):
     pass
+
+
+def sweep_point(step):
+    """Rail and load at a step of the sweep, which runs the rail up and down in turn at each load."""
+    if not 0 <= step < SWEEP_POINTS:
+        raise BenchError(f"sweep step {step} is outside 0..{SWEEP_POINTS - 1}")
+    load_index, position = divmod(step, len(RAILS))
+    if load_index % 2:
+        position = len(RAILS) - 1 - position
+    return RAILS[position], LOADS[load_index]
+
+
+def trim_step():
+    """Sweep step of the trim point."""
+    for step in range(SWEEP_POINTS):
+        rail, load = sweep_point(step)
+        if abs(rail - TRIM_RAIL) < 1e-9 and abs(load - TRIM_LOAD) < 1e-12:
+            return step
+    raise BenchError("the trim point is not on the sweep grid")
 
 
 def code_bits(code):
@@ -87,10 +106,34 @@ def parse_lines(text, pattern, expected):
     return points
 
 
+def step_terms():
+    """Load index, position and direction of v(STEP) as B-source terms."""
+    count = len(RAILS)
+    load = f"floor(v(STEP) / {count} + 1e-3)"
+    position = f"(v(STEP) - {count} * {load})"
+    odd = f"({load} - 2 * floor({load} / 2 + 1e-3))"
+    return load, position, odd
+
+
+def rail_expression():
+    """Rail of v(STEP), on an even grid from the first rail."""
+    load, position, odd = step_terms()
+    index = f"({position} + {odd} * ({len(RAILS) - 1} - 2 * {position}))"
+    step = RAILS[1] - RAILS[0]
+    return f"{RAILS[0]} + {step:g} * {index}"
+
+
+def load_expression():
+    """Load current of v(STEP), on an even grid from zero."""
+    load, _, _ = step_terms()
+    return f"{LOADS[1]:g} * {load}"
+
+
 def circuit(header, netlist):
     lines = ["* trim bench", f".include {header}", f".include {netlist}", ""]
     lines += [
-        "vrail rail_source 0 2.4",
+        f"vstep STEP 0 {trim_step()}",
+        f"brail rail_source 0 v = {rail_expression()}",
         "rrail rail_source VRECT 1",
         "ren VRECT EN 10k",
         "vref vref_source 0 {vref}",
@@ -100,7 +143,7 @@ def circuit(header, netlist):
         "ripg VRECT IBPG 1meg",
         "xcore VRECT VOUT FB FB GATE GATE VREF EN IBAMP T4 T3 T2 T1 T0 0 regulator_core",
         "cload VOUT 0 1n",
-        "iload VOUT 0 0",
+        f"bload VOUT 0 i = {load_expression()}",
     ]
     for bit in range(5):
         lines.append(f"rhigh{bit} VOUT T{bit} 1e12")
@@ -117,7 +160,7 @@ def set_code(code):
 
 
 def trim_point():
-    return [f"option temp={TRIM_TEMP}", f"alter vrail dc={TRIM_RAIL}", f"alter iload dc={TRIM_LOAD}"]
+    return [f"option temp={TRIM_TEMP}", f"alter vstep dc={trim_step()}"]
 
 
 def measure(label):
@@ -127,7 +170,7 @@ def measure(label):
 def sweep(temp):
     return [
         f"option temp={temp}",
-        f"dc {RAIL_SWEEP} {LOAD_SWEEP}",
+        f"dc vstep 0 {SWEEP_POINTS - 1} 1",
         "let index = 0",
         "while index < length(v(VOUT))",
         "  let vout_point = v(VOUT)[index]",
@@ -141,9 +184,8 @@ def sweep(temp):
 def describe(label):
     """Temperature, rail and load of a sweep label such as t85_13."""
     temp, index = label[1:].split("_")
-    rail = 1.8 + 0.3 * (int(index) % 6)
-    load_ma = int(index) // 6
-    return f"{temp} C, {rail:.1f} V, {load_ma} mA"
+    rail, load = sweep_point(int(index))
+    return f"{temp} C, {rail:.1f} V, {load * 1e3:g} mA"
 
 
 def run_deck(lines, work, name):

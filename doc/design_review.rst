@@ -121,6 +121,82 @@ Second review
        and VOUT peaked at 1.446 V on the 1 us ramp at ff_hot. The kick is now limited by a 1 Mohm rhigh.
        The peak over both ramps is 1.220 V at tt, 1.221 V at ss_cold and 1.235 V at ff_hot.
 
+Review of the first cut
+-----------------------
+
+The first working schematic was reviewed by reading its netlists and benches and by short runs of copies at one
+corner each. Seven faults were found, each with a failing case. The figures in the last column come from
+``signoff sim`` runs of the bench named, one corner at a time, on the views that signoff/jelvreg.toml names at
+the time (the drawn and extracted regulator core once it existed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Bench, corner and figure seen
+   * - C1
+     - A 0 to 3 mA load step with 1 us edges takes VOUT to 1.116 V at tt and PG deasserts. On the release VOUT
+       reaches 1.33 V, falls at the ladder's 20 uA into 1 nF and undershoots below PG's falling threshold.
+     - High
+     - LOADSTEP_FIX
+     - LOADSTEP_FIGURES
+   * - C2
+     - The bridge pMOS gates reach 4.31 V across gate and source when the carrier restarts at full amplitude on
+       a charged 3.25 V rail at ss_cold, while the benches measured only after the rail was steady.
+     - High
+     - Both rectifier benches take every gate figure from t = 0. The clamp divider is always on, so the
+       clamp level exists before the carrier, a switch on FEED holds it 0.1 V lower until the carrier has
+       formed, and a capacitor from FEED to VG forms VG within four cycles. Two more attempts are recorded
+       in doc/design_notes.md.
+     - bridgestress from t = 0: gate_stress_v 3.147, 3.244 and 3.114 V (tt, ss_cold, ff_hot). rectifier:
+       pmos_gate_start_max_v 2.81, 2.88 and 2.78 V, efficiency_pct 85.1, 86.7 and 72.0%. The cost is the
+       off-state current, 0.69, 0.57 and 0.91 uA at 85 C and 3.3 V against 0.012 to 0.024 uA before.
+   * - C3
+     - With the pass gate tied to VRECT in a copy, startup and quiescent still met their rows.
+     - High
+     - startup prints the settled VOUT error after each ramp (project row startup_settled, at most 12 mV),
+       and quiescent prints its current only while VOUT is within 1% of 1.20 V.
+     - The same copy now fails both at tt: settle_error_mv is 1199.8 and 1200 mV, and quiescent prints no
+       current, so the row is not measured. The design gives 1.06 mV and 40.8 uA at tt.
+   * - C4
+     - The power-good tail sits at 22 mV at ss_cold and carries 0.425 uA against a 0.409 uA reference, so the
+       second stage loses its margin. Its mismatch was never run.
+     - Medium
+     - The pair is 240 um by 0.6 um, the mirror 8 um by 2 um and the tail 1.5 uA, all in weak inversion,
+       and the hysteresis resistor is 1 kohm. The short bench pgtrip drives VOUT and the rail as the
+       regulator does and runs on 40 samples at every corner (project rows power_good_matched and
+       pg_decay_loaded_matched).
+     - pgtrip, 40 samples: with the first comparator the rising trip reached 1.1881 V at tt (sample 26,
+       outside the window) with a 6.4 mV sigma. Now the worst rising trips are 1.1836, 1.1822 and 1.1861 V
+       and the worst falls at 30 mV/us 1.1485, 1.1427 and 1.1512 V (tt, ss_cold, ff_hot), with a 3.3 mV
+       sigma. The tail node is at 40 mV at ss_cold. pg (nominal): power_good 1.1721 to 1.1764 V at tt,
+       pg_decay_loaded 1.1653, 1.1630 and 1.1662 V.
+   * - C5
+     - The chain held the rail at 2.85 V at ff_hot, so the macro never ran from the carrier between 2.85 and
+       3.3 V.
+     - Medium
+     - The chain holds the rail at the lower of the corner supply and 3.25 V and prints the coil's
+       differential peak. Device stress is judged by bridgestress.
+     - chain at ff_hot: rail 3.255 V, coil peak 3.69 V, vout_error_mv 0.377 mV and ripple 0.024 mV.
+   * - C6
+     - A loop case whose bias or output is not running prints no margin, so the row is judged on the rest.
+     - Medium
+     - Such a case, and a case with no crossover, prints a margin of 0.
+     - loop at tt on a copy with the pass gate tied to VRECT: phase_margin_deg and gate_margin_deg are 0
+       and both rows are missed.
+   * - C7
+     - The operating points of pg and bridgestress converged only through ngspice's transient fallback.
+     - Low
+     - pg sets node hints for each case's output, feedback node and PG level, and decouples the rail that
+       its ramp cases share. The bridgestress operating point converges since the clamp divider is always on.
+     - pg and bridgestress at tt, ss_cold and ff_hot: no transient operating point in the logs.
+
+AMPLIFIER_REVIEW
+
 Runs
 ----
 

@@ -1,5 +1,6 @@
 """Trim bench arithmetic."""
 
+import math
 import os
 import sys
 
@@ -117,3 +118,24 @@ def test_estimate_code_falling_table_fails():
 def test_describe_sweep_label():
     assert trim.describe("t85_13") == "85 C, 2.1 V, 2 mA"
     assert trim.describe("t0_0") == "0 C, 1.8 V, 0 mA"
+
+
+def test_sweep_runs_the_rail_both_ways():
+    assert trim.describe("t27_7") == "27 C, 3.0 V, 1 mA"
+    assert trim.sweep_point(5) == (3.3, 0.0)
+    assert trim.sweep_point(6) == (3.3, 1e-3)
+    assert trim.sweep_point(11) == (1.8, 1e-3)
+    assert trim.sweep_point(trim.trim_step()) == (trim.TRIM_RAIL, trim.TRIM_LOAD)
+    with pytest.raises(trim.BenchError):
+        trim.sweep_point(trim.SWEEP_POINTS)
+
+
+def test_step_expressions_match_the_grid():
+    def evaluate(expression, step):
+        return eval(expression.replace("v(STEP)", str(float(step))), {"floor": math.floor})
+
+    for step in range(trim.SWEEP_POINTS):
+        rail, load = trim.sweep_point(step)
+        print(f"step {step}: {rail} V, {load * 1e3:g} mA")
+        assert evaluate(trim.rail_expression(), step) == pytest.approx(rail, abs=1e-9)
+        assert evaluate(trim.load_expression(), step) == pytest.approx(load, abs=1e-12)
