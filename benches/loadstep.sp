@@ -1,0 +1,87 @@
+* Regulator load step
+
+.include spice/jelvreg.spice
+
+* rail and storage capacitor
+vsupply SUPPLY 0 {vdd}
+rsupply SUPPLY VRECT 0.5
+lstorage VRECT STORAGETOP 0.5n
+rstorage STORAGETOP STORAGEMID 0.1
+cstorage STORAGEMID 0 100n
+
+* coil at rest on the rectifier
+lcoil AC1 COIL 1.2u
+rcoil COIL AC2 5.1
+ctune AC1 AC2 115p
+xrect AC1 AC2 VRECT 0 rectifier
+
+* enable
+renable VRECT EN 1k
+
+* bias and regulator core at the nominal code, loop closed
+.include benches/regulator_setup.inc
+vclosefb FBAMP FB 0
+vclosegate GATEPASS GATE 0
+
+* power-good
+xpg VRECT VOUT VREF EN IBPG BIASOK PG 0 power_good
+cpg PG 0 20f
+
+* Step the load 0 to 3 mA and back twice, first with 1 us edges and then with
+* 100 ns edges, holding each level for 25 us. The first step waits 50 us,
+* because at ss_cold the operating point comes from ngspice's transient
+* fallback and the step detector's held level needs that long to settle.
+cload VOUT 0 1n
+iload VOUT 0 pwl(0 0 50u 0 51u 3m 75u 3m 76u 0 100u 0 100.1u 3m 125u 3m 125.1u 0 150u 0)
+
+.control
+save VOUT PG GATE VRECT BIASOK i(vibamp)
+echo "loadstep: 0 to 3 mA and back, 1 us and 100 ns edges"
+tran 10n 150u 0 10n
+
+* check the bias and the output before the first step
+let biasflag = -1
+let rail = -1
+let bias = -1
+let settled = -1
+meas tran biasflag find v(BIASOK) at = 49u
+meas tran rail find v(VRECT) at = 49u
+meas tran bias find i(vibamp) at = 49u
+meas tran settled avg v(VOUT) from = 48u to = 50u
+echo "loadstep: output $&settled V, rail $&rail V, bias $&bias A before the steps"
+let running = (biasflag gt 0.5*rail) & (bias gt 0.5e-6) & (settled gt 1.15) & (settled lt 1.25)
+if running = 0
+  echo "loadstep: not measured, bias or output not running"
+end
+
+* extremes over the steps with 1 us edges
+let lowest = -1
+let highest = -1
+let pglowest = -1
+if running
+  meas tran lowest min v(VOUT) from = 50u to = 100u
+  meas tran highest max v(VOUT) from = 50u to = 100u
+  meas tran pglowest min v(PG) from = 50u to = 100u
+end
+if running & (lowest > 0) & (highest > 0) & (pglowest > -0.5)
+  echo "vout_min_v = $&lowest"
+  echo "vout_max_v = $&highest"
+  echo "pg_min_v = $&pglowest"
+end
+
+* extremes over the steps with 100 ns edges, for the datasheet
+let lowestfast = -1
+let highestfast = -1
+let pglowestfast = -1
+if running
+  meas tran lowestfast min v(VOUT) from = 100u to = 150u
+  meas tran highestfast max v(VOUT) from = 100u to = 150u
+  meas tran pglowestfast min v(PG) from = 100u to = 150u
+end
+if running & (lowestfast > 0) & (highestfast > 0) & (pglowestfast > -0.5)
+  echo "vout_min_fast_v = $&lowestfast"
+  echo "vout_max_fast_v = $&highestfast"
+  echo "pg_min_fast_v = $&pglowestfast"
+end
+.endc
+.end
