@@ -70,6 +70,80 @@ The wake-up bench at tt showed a 1.39 V peak on VOUT and the start-up bench at f
 
 The loop bench at first read the margins at 10 points per decade with a linear magnitude crossing, which misjudged the GATE margin by up to 4 degrees. It now reads the crossing on the dB magnitude at 12 points per decade. Every operating point needed gmin stepping through the rppd ladder, so a nodeset near regulation was added. In ngspice control scripts, a `>` inside `let` is read as an output redirect, so the comparisons in `let` lines use `gt` and `lt`. The wake-up bench first measured its Cc replica by driving it from a current source, which left the operating point singular. It now drives the replica with a voltage ramp and reads its current.
 
+### Load-step kicks
+
+The error amplifier carries a step detector and two kick capacitors on GATE, which let VOUT follow a 0 to 3 mA load step and its release. Without them the only fast path to GATE is Cc, and the gate charge that a 3 mA step needs (about 0.5 V on 0.6 to 0.9 pF) then costs VOUT about that charge over Cc, close to 0.1 V.
+
+The detector is an nMOS pair (XMSTEPOUT, XMSTEPHOLD, 1 uA tail) that compares VOUT with HOLD, a copy of VOUT through 2 Mohm of rhigh on 2 pF (about 4 us). Its two loads differ on purpose, so DIP trips when VOUT falls 14 mV below HOLD and RISE trips when VOUT rises 22 mV above it. Because the reference is the output's own recent level, neither the amplifier's offset nor the trim code enters the trip points. At rest both loads win, no kick device conducts, and the loop sees only the added capacitance.
+
+A dip closes XMDOWNSWITCH, which pulls DOWNKICK down at 1.5 uA. DOWNKICK drives GATE through 0.3 pF (XCDOWN), so GATE is pulled down at about 1 uA for as long as the dip lasts, up to about 0.7 pC at 2.4 V. A rise does the same upward through XCUP. The kick nodes return to rest through about 10 nA, so a kick cannot wind GATE to a rail or repeat quickly. The loop absorbs the return as an output shift of a few millivolts that lasts tens of microseconds.
+
+A comparator of FB against VREF (HIGH, 1 uA tail, mirror ratio 1.2, about 6 mV at FB) blocks the down kick while the output is above its target. That stops a down kick during the fall that follows a release. While EN is low, every detector and kick node is parked at its resting level, so no kick is spent or owed when EN rises. The additions draw about 3 uA.
+
+The figures below come from `signoff sim` runs of the loadstep bench on the schematic. The fast figures use 100 ns edges and are printed for the datasheet only.
+
+| Corner | vout_min_v | vout_max_v | pg_min_v | vout_min_fast_v | vout_max_fast_v |
+|---|---|---|---|---|---|
+| tt | 1.1445 | 1.2528 | 1.1446 | 1.0544 | 1.3192 |
+| ss_cold | 1.1490 | 1.2471 | 1.1491 | 1.0553 | 1.3376 |
+| ff_hot | 1.1438 | 1.2685 | 1.1439 | 1.0529 | 1.3079 |
+
+The first cut gave 1.1121, 1.1047 and 1.1098 V for vout_min_v, 1.2949, 1.3012 and 1.3011 V for vout_max_v, and PG fell at every corner. The highest output at ff_hot still misses the 1.26 V row, as described under "Release overshoot at ff_hot (open)" below.
+
+The other rows of the regulator read as follows with the kicks in place, from `signoff sim` runs on the schematic. The trim bench ran its 40 samples at tt only, and the pg bench at tt only.
+
+| Row and figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase_margin_deg, least over loads and codes | 64.1 | 68.7 | 57.6 |
+| gate_margin_deg, least over loads | 60.5 | 59.6 | 56.6 |
+| wakeup settle_us | 6.67 | 8.52 | 6.54 |
+| startup bias_ua | 1.013 | 0.811 | 1.376 |
+| startup vout_peak_v, higher ramp | 1.2229 | 1.2246 | 1.2410 |
+| quiescent current_ua (row at tt) | 42.9 | 35.9 | 54.5 |
+| dropout droop_pct | 0.0065 | 0.0052 | 0.0140 |
+| trim error_pct, worst of 40 samples | 0.79 | | |
+| pg threshold_v and decay_fall_3ma_v | not measured | | |
+
+The pg bench at tt no longer runs through, as described under "Power-good bench stall at tt (open)" below.
+
+### Larger Cc
+
+The figures in this and the following notes, unless a note names a `signoff sim` run, come from copies of the loadstep, loop, wakeup and startup decks run in ngspice on the schematic with the corner header that signoff writes.
+
+Cc of 6 pF alone raised the lowest output at tt to 1.143 V and lowered the highest to 1.259 V, but PG still fell, and the GATE-break margin dropped to 29 degrees at 1 mA (loop bench at tt). With 4 pF and the switched currents described next, both rows held at tt and ff_hot, but the GATE-break margin at ss_cold fell to 42 degrees at 1 mA. Cc stays at 3 pF.
+
+### Switched pull-down and pull-up currents
+
+The first boost switched a fixed current onto GATE whenever the output dipped below its held level, and another whenever FB rose above VREF. At 8 uA each they formed a relaxation oscillator, and VOUT swung between 0.88 and 1.77 V at tt, because at light load a short pull on GATE raises the pass current many times over before the detector can release. At 0.5 to 1 uA the rows held at tt, but PG fell at ff_hot, a limit cycle between 1.215 and 1.269 V followed the 100 ns release, and a dip threshold of 7 mV gave a sustained oscillation between 1.21 and 1.34 V. A proportional pull-down from a current-mode dead zone was too slow, and gave 1.140 V with PG falling at tt. Moving a bounded charge through a capacitor replaced the switched currents, because a kick cannot hold GATE at a rail and its slow return leaves no limit cycle.
+
+### Down kick after a release
+
+With a 7 mV dip threshold, the fall that follows a release at ff_hot tripped a down kick while GATE was still near the rail, and VOUT jumped to 1.279 V. The dip threshold is now 14 mV, and the HIGH comparator blocks the down kick while FB is more than about 6 mV above VREF.
+
+### Operating point with the kick path
+
+Mirror and kick nodes that had no DC path while their switches were open stopped gmin and source stepping. The wake-up bench then fell back to a transient operating point that lost the storage pre-charge, and the rail started at 0 V. The kick path now drives only capacitors, and every detector and kick node is parked while EN is low. A second gate in series with the up kick broke the operating point of the wake-up bench at tt again, and a block of RISE by an inverter of the HIGH comparator made the start-up bench stop with a collapsed time step at 510 us of the slow ramp at tt. Both were removed, so the up kick is not blocked below the target.
+
+### Release overshoot at ff_hot (open)
+
+The return current of the up kick sets a trade-off at ff_hot. During a wake-up ramp the up kick fires once, and its return pulls GATE down, which holds VOUT above its final value for as long as the return lasts. During a load step the down kick can overshoot VOUT enough to fire the up kick too, which then has to recover before the release. Three return currents were tried at ff_hot:
+
+| Up-kick return (XMUPRESET) | settle_us at ff_hot | vout_max_v at ff_hot |
+|---|---|---|
+| about 50 nA (1 um by 20 um) | 14.7 | 1.2551 |
+| about 25 nA (0.5 um by 20 um) | 7.40 | 1.2721 |
+| about 10 nA (0.5 um by 50 um), kept | 6.54 | 1.2685 |
+
+The 50 nA return moved VOUT by about 15 mV at the end of the wake-up, past the 1% band. The smaller returns leave the up kick spent when the release comes 25 us after the step. Blocking the up kick below the target gave 1.2554 V and a 5.89 us wake-up at ff_hot (`signoff sim` runs of the loadstep and wakeup benches), but that block stalled the start-up bench at tt, as described above. The wake-up row is binding, so the 10 nA return is kept and load_step_high misses by 8.5 mV at ff_hot.
+
+### Power-good bench stall at tt (open)
+
+With the kick path in place, the pg bench at tt stops with a collapsed time step at 285.8 us of the slow ramps, at the falling PG edge of the code -16 case (VOUT at 1.165 V), while the detector and kick nodes are at rest. Moving the parking switches to the end of the netlist, another shape of XRHOLD and an up-kick return of 25 nA stall at the same instant, and a return of 50 nA stalls at 386 us instead. The first cut runs the same deck through. A copy of the deck that carries on after the stall gives decay_fall_3ma_v of 1.1558 V in the decay cases, but signoff voids a run with an ngspice error, so the power_good and pg_decay_loaded rows are not measured at tt. This is not fixed.
+
+### Load-step bench start
+
+At ss_cold the loadstep bench gets its operating point from ngspice's transient fallback, with the first cut too. HOLD then starts far from VOUT, and a step at 10 us found the detector unsettled. The first step now comes at 50 us.
+
 ## Bias and power-good
 
 ### Bias start-up on a rail ramp
