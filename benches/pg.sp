@@ -64,11 +64,11 @@ cpg PG 0 20f
 .ends decay_case
 
 * rail held at the corner supply for the ramps
-* The 10 nF decouples the rail that the three ramp cases share, because ngspice
-* otherwise stalls on it at a PG edge.
+* The rail that the three ramp cases share carries the storage capacitor's
+* 100 nF, because ngspice otherwise stalls on it at a PG edge.
 vrail rail_source 0 {vdd}
 rrail rail_source rail 1
-crail rail 0 10n
+crail rail 0 100n
 
 * core reference ramps 0.55 V, 0.625 V, 0.55 V, so VOUT crosses the threshold twice at every code
 vramp ref_ramp 0 pwl(0 0.55 20u 0.55 220u 0.625 420u 0.55)

@@ -142,8 +142,14 @@ the time (the drawn and extracted regulator core once it existed).
      - A 0 to 3 mA load step with 1 us edges takes VOUT to 1.116 V at tt and PG deasserts. On the release VOUT
        reaches 1.33 V, falls at the ladder's 20 uA into 1 nF and undershoots below PG's falling threshold.
      - High
-     - LOADSTEP_FIX
-     - LOADSTEP_FIGURES
+     - A load-step bench on the whole macro with project rows load_step_low, load_step_high and
+       load_step_power_good. Five amplifier changes were tried (doc/design_notes.md). The best, a step
+       detector with capacitive kicks on GATE, was reviewed before it was drawn (below), and its two faults
+       of high severity withdrew it. The drawn core keeps the first cut, and the three rows stand in
+       signoff/pending.
+     - loadstep (schematic): the first cut reaches 1.1121, 1.1047 and 1.1098 V on the step and 1.2949,
+       1.3012 and 1.3011 V on the release, and PG drops (tt, ss_cold, ff_hot). The withdrawn kicks gave
+       1.1445, 1.1490 and 1.1438 V and 1.2528, 1.2471 and 1.2685 V with PG held.
    * - C2
      - The bridge pMOS gates reach 4.31 V across gate and source when the carrier restarts at full amplitude on
        a charged 3.25 V rail at ss_cold, while the benches measured only after the rail was steady.
@@ -195,7 +201,83 @@ the time (the drawn and extracted regulator core once it existed).
        its ramp cases share. The bridgestress operating point converges since the clamp divider is always on.
      - pg and bridgestress at tt, ss_cold and ff_hot: no transient operating point in the logs.
 
-AMPLIFIER_REVIEW
+Review of the changed amplifier
+-------------------------------
+
+The step detector with capacitive kicks was reviewed before it was drawn, by a reviewer who had no part in
+it and had only the specification and the changed plan. The review worked the cases below by hand, with no
+simulation, and found the parts it lists last sound. Its two faults of high severity withdrew the change,
+so no row below has a fix in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Outcome
+   * - K1
+     - After a release to zero load the output falls at the ladder's 20 mV/us and HOLD (4 us) lags it by
+       80 mV, so DIP trips once the FB comparator's block clears near 1.204 V and a down kick of 0.3 to
+       0.5 pC lifts VOUT again to about 1.29 to 1.33 V.
+     - High
+     - A held level fast enough to ignore the loop's own fall, and blanking of both kicks for about 10 us
+       after either kick.
+     - Change withdrawn. The loadstep bench at ff_hot showed a down kick after the release with a 7 mV
+       threshold (1.279 V).
+   * - K2
+     - A kick lasts as long as the detector stays tripped plus its release delay of 0.14 to 0.25 us, which
+       is worth 30 mV per 0.1 us at 3 mA, so a kick overshoots, fires the opposite kick and PG drops.
+     - High
+     - A metered one-shot kick of 0.25 to 0.3 pC, with the detector outputs clamped.
+     - Change withdrawn.
+   * - K3
+     - The kick charge is 0.3 pF times the swing of the kick node, 0.33 pC at 1.8 V against about 0.45 pC
+       needed and 0.78 pC at 3.3 V.
+     - Medium
+     - A kick swing fixed against its rest rail.
+     - Change withdrawn.
+   * - K4
+     - The kick nodes recover through 10 nA in 54 to 107 us, so a second step within 20 us, as in a
+       biphasic pulse, behaves like the first cut.
+     - Medium
+     - A recharge off GATE with a metered connection, and a row with two pulses 20 us apart.
+     - Change withdrawn. The loadstep bench has one step and one release.
+   * - K5
+     - HIGH compares FB with VREF, but the loop holds FB at VREF plus the amplifier's offset, which can
+       exceed the 6 mV threshold on mismatch samples and disable the down kick at rest.
+     - Medium
+     - Blanking in place of the comparator.
+     - Change withdrawn.
+   * - K6
+     - The trip points rest on unmatched current ratios, about 4 mV sigma, so DIP can fire at rest with the
+       ripple that the stretch row allows.
+     - Medium
+     - A deliberate input offset and a matched load bank.
+     - Change withdrawn.
+   * - K7
+     - The 10 nA return devices look like about 2.6 Mohm, so each 0.3 pF kick capacitor loads GATE in the
+       crossover band.
+     - Medium
+     - Both capacitors in the phase-margin analysis.
+     - Change withdrawn. The loop bench with the kicks gave 57.6 deg at FB and 56.6 deg at GATE at ff_hot.
+   * - K8
+     - GATE falls about 1.1 V at wake-up and drags DOWNKICK with it, so the kick is 0.28 pC short for 33 us
+       after EN.
+     - Low
+     - Park switches released after GATE has settled.
+     - Change withdrawn.
+   * - K9
+     - An upward trim-code change of more than 35 mV trips RISE while VOUT is still below its new target.
+     - Low
+     - Kicks blocked below target and across code changes.
+     - Change withdrawn.
+
+The review found sound: the quiescent sum (42.9 uA against 60 uA), the nominal trip levels and their
+temperature dependence, the headroom of the detector and the FB comparator at 1.8 V, the absence of a DC
+path into the loop, slow rail ramps and start-up, wake-up and the rail decay after a carrier loss.
 
 Runs
 ----

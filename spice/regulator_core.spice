@@ -7,7 +7,7 @@
 .subckt regulator_core VRECT VOUT FB FBAMP GATE GATEPASS VREF EN IBAMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
 
 * blocks
-xamp VRECT EN VREF FBAMP GATE CC VOUT IBAMP VSS error_amp
+xamp VRECT EN VREF FBAMP GATE CC IBAMP VSS error_amp
 xpass VRECT GATEPASS VOUT pass_device
 xladder VOUT FB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS trim_ladder
 

@@ -92,17 +92,15 @@ The wake-up bench at tt showed a 1.39 V peak on VOUT and the start-up bench at f
 
 The loop bench at first read the margins at 10 points per decade with a linear magnitude crossing, which misjudged the GATE margin by up to 4 degrees. It now reads the crossing on the dB magnitude at 12 points per decade. Every operating point needed gmin stepping through the rppd ladder, so a nodeset near regulation was added. In ngspice control scripts, a `>` inside `let` is read as an output redirect, so the comparisons in `let` lines use `gt` and `lt`. The wake-up bench first measured its Cc replica by driving it from a current source, which left the operating point singular. It now drives the replica with a voltage ramp and reads its current.
 
-### Load-step kicks
+### Load-step response (open)
 
-The error amplifier carries a step detector and two kick capacitors on GATE, which let VOUT follow a 0 to 3 mA load step and its release. Without them the only fast path to GATE is Cc, and the gate charge that a 3 mA step needs (about 0.5 V on 0.6 to 0.9 pF) then costs VOUT about that charge over Cc, close to 0.1 V.
+The first cut cannot follow a 0 to 3 mA load step with 1 us edges. The only fast path to GATE is Cc, and the gate charge that a 3 mA step needs (about 0.5 V on 0.6 to 0.9 pF) then costs VOUT about that charge over Cc, close to 0.1 V. On the loadstep bench (schematic) VOUT falls to 1.1121, 1.1047 and 1.1098 V on the step and rises to 1.2949, 1.3012 and 1.3011 V on the release (tt, ss_cold, ff_hot), and PG falls at every corner. Five changes were tried. The last one, a step detector with capacitive kicks on GATE, came closest. It was a change of the amplifier's structure, so it was reviewed before it was drawn, and the review (doc/design_review.rst) found two faults of high severity in it. It was therefore withdrawn, the drawn core keeps the first cut, and the three load-step rows stand in signoff/pending.
 
-The detector is an nMOS pair (XMSTEPOUT, XMSTEPHOLD, 1 uA tail) that compares VOUT with HOLD, a copy of VOUT through 2 Mohm of rhigh on 2 pF (about 4 us). Its two loads differ on purpose, so DIP trips when VOUT falls 14 mV below HOLD and RISE trips when VOUT rises 22 mV above it. Because the reference is the output's own recent level, neither the amplifier's offset nor the trim code enters the trip points. At rest both loads win, no kick device conducts, and the loop sees only the added capacitance.
+### Step detector with capacitive kicks (withdrawn)
 
-A dip closes XMDOWNSWITCH, which pulls DOWNKICK down at 1.5 uA. DOWNKICK drives GATE through 0.3 pF (XCDOWN), so GATE is pulled down at about 1 uA for as long as the dip lasts, up to about 0.7 pC at 2.4 V. A rise does the same upward through XCUP. The kick nodes return to rest through about 10 nA, so a kick cannot wind GATE to a rail or repeat quickly. The loop absorbs the return as an output shift of a few millivolts that lasts tens of microseconds.
+The error amplifier carried a step detector and two kick capacitors on GATE. The detector was an nMOS pair (1 uA tail) that compared VOUT with HOLD, a copy of VOUT through 2 Mohm of rhigh on 2 pF (about 4 us). Its two loads differed on purpose, so DIP tripped when VOUT fell 14 mV below HOLD and RISE tripped when VOUT rose 22 mV above it. A dip pulled node DOWNKICK down at 1.5 uA, and DOWNKICK drove GATE through 0.3 pF, so GATE was pulled down at about 1 uA for as long as the dip lasted. A rise did the same upward through a second 0.3 pF. The kick nodes returned to rest through about 10 nA. A comparator of FB against VREF (about 6 mV at FB) blocked the down kick while the output was above its target, and every detector and kick node was parked while EN was low. The additions drew about 3 uA.
 
-A comparator of FB against VREF (HIGH, 1 uA tail, mirror ratio 1.2, about 6 mV at FB) blocks the down kick while the output is above its target. That stops a down kick during the fall that follows a release. While EN is low, every detector and kick node is parked at its resting level, so no kick is spent or owed when EN rises. The additions draw about 3 uA.
-
-The figures below come from `signoff sim` runs of the loadstep bench on the schematic. The fast figures use 100 ns edges and are printed for the datasheet only.
+The figures below come from `signoff sim` runs of the loadstep bench on the schematic with the kicks in place. The fast figures use 100 ns edges and are printed for the datasheet only.
 
 | Corner | vout_min_v | vout_max_v | pg_min_v | vout_min_fast_v | vout_max_fast_v |
 |---|---|---|---|---|---|
@@ -110,9 +108,7 @@ The figures below come from `signoff sim` runs of the loadstep bench on the sche
 | ss_cold | 1.1490 | 1.2471 | 1.1491 | 1.0553 | 1.3376 |
 | ff_hot | 1.1438 | 1.2685 | 1.1439 | 1.0529 | 1.3079 |
 
-The first cut gave 1.1121, 1.1047 and 1.1098 V for vout_min_v, 1.2949, 1.3012 and 1.3011 V for vout_max_v, and PG fell at every corner. The highest output at ff_hot still misses the 1.26 V row, as described under "Release overshoot at ff_hot (open)" below.
-
-The other rows of the regulator read as follows with the kicks in place, from `signoff sim` runs on the schematic. The trim bench ran its 40 samples at tt only, and the pg bench at tt only.
+The highest output at ff_hot missed the 1.26 V row (see "Release overshoot at ff_hot" below). The other rows of the regulator read as follows with the kicks in place, from `signoff sim` runs on the schematic. The trim bench ran its 40 samples at tt only, and the pg bench at tt only.
 
 | Row and figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -126,7 +122,7 @@ The other rows of the regulator read as follows with the kicks in place, from `s
 | trim error_pct, worst of 40 samples | 0.79 | | |
 | pg threshold_v and decay_fall_3ma_v | not measured | | |
 
-The pg bench at tt no longer runs through, as described under "Power-good bench stall at tt (open)" below.
+The review worked cases through the plan by hand and found these faults, among others. After a release the fall at 20 mV/us through the ladder leaves HOLD 80 mV behind, so the down kick fires at zero load once the block of the FB comparator clears, and VOUT overshoots again. Each kick lasts as long as the detector stays tripped plus its release delay, so a kick can overshoot and fire the opposite kick, and PG drops. The kick charge scales with VRECT (0.33 pC at 1.8 V against about 0.45 pC needed, 0.78 pC at 3.3 V). The kick nodes recover in 54 to 107 us, so a second step within 20 us behaves like the first cut. A fix needs a metered one-shot kick with blanking, which is a new design and was not attempted.
 
 ### Larger Cc
 
@@ -146,7 +142,7 @@ With a 7 mV dip threshold, the fall that follows a release at ff_hot tripped a d
 
 Mirror and kick nodes that had no DC path while their switches were open stopped gmin and source stepping. The wake-up bench then fell back to a transient operating point that lost the storage pre-charge, and the rail started at 0 V. The kick path now drives only capacitors, and every detector and kick node is parked while EN is low. A second gate in series with the up kick broke the operating point of the wake-up bench at tt again, and a block of RISE by an inverter of the HIGH comparator made the start-up bench stop with a collapsed time step at 510 us of the slow ramp at tt. Both were removed, so the up kick is not blocked below the target.
 
-### Release overshoot at ff_hot (open)
+### Release overshoot at ff_hot
 
 The return current of the up kick sets a trade-off at ff_hot. During a wake-up ramp the up kick fires once, and its return pulls GATE down, which holds VOUT above its final value for as long as the return lasts. During a load step the down kick can overshoot VOUT enough to fire the up kick too, which then has to recover before the release. Three return currents were tried at ff_hot:
 
@@ -154,13 +150,13 @@ The return current of the up kick sets a trade-off at ff_hot. During a wake-up r
 |---|---|---|
 | about 50 nA (1 um by 20 um) | 14.7 | 1.2551 |
 | about 25 nA (0.5 um by 20 um) | 7.40 | 1.2721 |
-| about 10 nA (0.5 um by 50 um), kept | 6.54 | 1.2685 |
+| about 10 nA (0.5 um by 50 um), best | 6.54 | 1.2685 |
 
-The 50 nA return moved VOUT by about 15 mV at the end of the wake-up, past the 1% band. The smaller returns leave the up kick spent when the release comes 25 us after the step. Blocking the up kick below the target gave 1.2554 V and a 5.89 us wake-up at ff_hot (`signoff sim` runs of the loadstep and wakeup benches), but that block stalled the start-up bench at tt, as described above. The wake-up row is binding, so the 10 nA return is kept and load_step_high misses by 8.5 mV at ff_hot.
+The 50 nA return moved VOUT by about 15 mV at the end of the wake-up, past the 1% band. The smaller returns leave the up kick spent when the release comes 25 us after the step. Blocking the up kick below the target gave 1.2554 V and a 5.89 us wake-up at ff_hot (`signoff sim` runs of the loadstep and wakeup benches), but that block stalled the start-up bench at tt, as described above. The wake-up row is binding, so the 10 nA return was the best of the three, and load_step_high missed by 8.5 mV at ff_hot.
 
-### Power-good bench stall at tt (open)
+### Power-good bench stall at tt with the kicks
 
-With the kick path in place, the pg bench at tt stops with a collapsed time step at 285.8 us of the slow ramps, at the falling PG edge of the code -16 case (VOUT at 1.165 V), while the detector and kick nodes are at rest. Moving the parking switches to the end of the netlist, another shape of XRHOLD and an up-kick return of 25 nA stall at the same instant, and a return of 50 nA stalls at 386 us instead. The first cut runs the same deck through. A copy of the deck that carries on after the stall gives decay_fall_3ma_v of 1.1558 V in the decay cases, but signoff voids a run with an ngspice error, so the power_good and pg_decay_loaded rows are not measured at tt. This is not fixed.
+With the kick path in place, the pg bench at tt stopped with a collapsed time step at 285.8 us of the slow ramps, at the falling PG edge of the code -16 case (VOUT at 1.165 V), while the detector and kick nodes are at rest. Moving the parking switches to the end of the netlist, another shape of XRHOLD and an up-kick return of 25 nA stall at the same instant, and a return of 50 nA stalls at 386 us instead. The first cut runs the same deck through. A copy of the deck that carries on after the stall gives decay_fall_3ma_v of 1.1558 V in the decay cases, but signoff voids a run with an ngspice error, so the power_good and pg_decay_loaded rows are not measured at tt. With the storage capacitor's 100 nF on the rail of the ramp cases, the same deck runs through at tt.
 
 ### Load-step bench start
 
