@@ -5,7 +5,9 @@ jelvreg is an analog hard macro on IHP SG13G2 that powers a duty-cycled implanta
 that is left free between 1.8 and 3.3 V, so surplus link power is stored on the 100 nF off-chip capacitor
 rather than burnt in a clamp. A trimmed low-dropout regulator makes the 1.20 V core rail (VOUT) from it and
 asserts power-good (PG). Every device sits on VRECT, so the macro uses sg13_hv transistors, rppd and rhigh
-resistors and cap_cmim capacitors only.
+resistors and cap_cmim capacitors only. The regulator core is drawn by a script, passes KLayout DRC and
+netgen LVS, and every testbench simulates its extracted netlist. The rectifier, bias and power-good stay
+schematics.
 
 ```
  AC1 ──┬────────────┐                        VRECT (100 nF off chip)
@@ -78,14 +80,18 @@ made it.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 and the `signoff` command, which judges every
-figure against the specification and is a tool that this project needs but does not contain. Python 3 with
-NumPy and pytest is installed by the make targets where it is missing.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout, Magic and netgen, and the `signoff`
+command, which judges every figure against the specification, runs DRC, LVS and the extraction, and is a
+tool that this project needs but does not contain. Python 3 with NumPy and pytest is installed by the make
+targets where it is missing, and .ci/run installs gdstk, which the layout script uses.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the whole macro from the coil carrier at the typical corner and prints its figures |
 | `make test` | Runs the unit tests, prints the open items of signoff/pending and runs `signoff run` on every configuration in signoff/ (this is what CI runs) |
+| `make layout` | Draws the regulator core into build/gds/regulator_core.gds |
+| `make layout-plot` | Redraws doc/regulator_core_layout.png from the drawn core |
+| `make crossings` | Runs each block's shortest testbench at the crossings of the supply, temperature and process ranges and writes doc/crossings.md (not part of CI) |
 | `make gmid` | Sweeps the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into doc/gmid/ |
 | `make rectifier-precharge` | Runs the rectifier bench from 2.9 V and 3.1 V pre-charges and checks that the efficiencies agree |
 
@@ -97,10 +103,11 @@ signoff/pending the run ends in SIGNOFF OPEN, and every open item is printed by 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file: rectifier, bias, error_amp, pass_device, trim_ladder, regulator_core, power_good and the top level jelvreg |
-| benches/ | ngspice testbenches and the trim command bench |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice testbenches, the trim command bench and the crossings run |
+| layout/ | The gdstk script of the regulator core and its plot |
+| signoff/ | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| crossings/ | The configuration of the crossings run, which CI does not run |
 | tests/ | Unit tests, test cases and planted faults |
 | doc/ | Datasheet, design notes, design review and gm/ID tables |
 
-The error model with the production trim script (model/) and the layout script of the regulator core
-(layout/) are not built yet, and signoff/pending lists them.
+The error model with the production trim script (model/) is not built yet, and signoff/pending lists it.
