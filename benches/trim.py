@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trim search and hold across supply, temperature and load."""
 
+import math
 import os
-import re
+import resource
 import subprocess
 import sys
 
@@ -15,12 +16,20 @@ LOADS = (0.0, 1e-3, 2e-3, 3e-3)
 SWEEP_POINTS = len(RAILS) * len(LOADS)
 TEMPS = (0, 27, 85)
 CODES = range(-16, 16)
-ENDS = (-16, 0, 15)
+ENDS = (0, -16, 15)
 MIN_BIAS_A = 0.2e-6
 REPEAT_TOLERANCE_V = 1e-6
 
-POINT = re.compile(r"^point (\S+) vout=(\S+) ibias=(\S+)\s*$")
-SWEEP = re.compile(r"^sweep (\S+) vout=(\S+) ibias=(\S+)\s*$")
+# Every run starts powered down and steps through plateaus in time, because
+# an operating point of the extracted core can fail even with gmin stepping.
+RISE_S = 5e-6
+LOAD_DELAY_S = 40e-6
+START_S = 80e-6
+PLATEAU_S = 25e-6
+EDGE_S = 2e-6
+MAX_STEP_S = 1e-6
+SETTLE_WINDOW_S = 5e-6
+SETTLE_V = 3e-6
 
 
 class BenchError(Exception):
@@ -56,11 +65,11 @@ def code_bits(code):
 
 def estimate_code(table, target=TARGET_V):
     """Code that the measured range ends put nearest the target."""
-    low, middle, high = (table[code] for code in ENDS)
+    low, middle, high = (table[code] for code in (-16, 0, 15))
     if target >= middle:
-        slope = (high - middle) / (ENDS[2] - ENDS[1])
+        slope = (high - middle) / 15
     else:
-        slope = (middle - low) / (ENDS[1] - ENDS[0])
+        slope = (middle - low) / 16
     if slope <= 0:
         raise BenchError(f"the output does not rise with the code ({low:.5f}, {middle:.5f}, {high:.5f} V)")
     estimate = round((target - middle) / slope)
@@ -79,6 +88,17 @@ def pick_code(table, target=TARGET_V):
     return best[0]
 
 
+def worst_point(points, target=TARGET_V):
+    """Label and output of the point farthest from the target; a tie goes to the first."""
+    if not points:
+        raise BenchError("no sweep points")
+    worst = points[0]
+    for point in points[1:]:
+        if abs(point[1] - target) > abs(worst[1] - target):
+            worst = point
+    return worst
+
+
 def worst_error_pct(values, target=TARGET_V):
     """Largest output error in percent of the target."""
     if not values:
@@ -86,54 +106,32 @@ def worst_error_pct(values, target=TARGET_V):
     return max(abs(v - target) for v in values) / target * 100.0
 
 
-def parse_lines(text, pattern, expected):
-    """Values that the deck printed, checked for count, numbers and a running bias."""
-    points = []
-    for line in text.splitlines():
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        label, vout, ibias = match.groups()
-        try:
-            vout, ibias = float(vout), float(ibias)
-        except ValueError:
-            raise BenchError(f"garbled line: {line.strip()}")
-        if abs(ibias) < MIN_BIAS_A:
-            raise BenchError(f"bias not running at {label} ({ibias:.3g} A)")
-        points.append((label, vout))
-    if len(points) != expected:
-        raise BenchError(f"expected {expected} values, got {len(points)}")
-    return points
+def plateau_ends(count):
+    """End time of each plateau; the first one also holds the start-up."""
+    return [START_S + index * PLATEAU_S for index in range(count)]
 
 
-def step_terms():
-    """Load index, position and direction of v(STEP) as B-source terms."""
-    count = len(RAILS)
-    load = f"floor(v(STEP) / {count} + 1e-3)"
-    position = f"(v(STEP) - {count} * {load})"
-    odd = f"({load} - 2 * floor({load} / 2 + 1e-3))"
-    return load, position, odd
+def pwl(values, initial, first_edge, first_rise):
+    """PWL source that holds one value a plateau, with a breakpoint at every plateau end."""
+    ends = plateau_ends(len(values))
+    corners = [(0.0, initial)]
+    if first_edge > 0:
+        corners.append((first_edge, initial))
+    corners.append((first_edge + first_rise, values[0]))
+    corners.append((ends[0], values[0]))
+    for index in range(1, len(values)):
+        corners.append((ends[index - 1] + EDGE_S, values[index]))
+        corners.append((ends[index], values[index]))
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def rail_expression():
-    """Rail of v(STEP), on an even grid from the first rail."""
-    load, position, odd = step_terms()
-    index = f"({position} + {odd} * ({len(RAILS) - 1} - 2 * {position}))"
-    step = RAILS[1] - RAILS[0]
-    return f"{RAILS[0]} + {step:g} * {index}"
-
-
-def load_expression():
-    """Load current of v(STEP), on an even grid from zero."""
-    load, _, _ = step_terms()
-    return f"{LOADS[1]:g} * {load}"
-
-
-def circuit(header, netlist):
+def circuit(header, netlist, plateaus):
+    """Bench deck for plateaus of (code, rail, load), from a powered-down start."""
+    rails = [rail for _, rail, _ in plateaus]
+    loads = [load for _, _, load in plateaus]
     lines = ["* trim bench", f".include {header}", f".include {netlist}", ""]
     lines += [
-        f"vstep STEP 0 {trim_step()}",
-        f"brail rail_source 0 v = {rail_expression()}",
+        f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, RISE_S)}",
         "rrail rail_source VRECT 1",
         "ren VRECT EN 10k",
         "vref vref_source 0 {vref}",
@@ -143,42 +141,102 @@ def circuit(header, netlist):
         "ripg VRECT IBPG 1meg",
         "xcore VRECT VOUT FB FB GATE GATE VREF EN IBAMP T4 T3 T2 T1 T0 0 regulator_core",
         "cload VOUT 0 1n",
-        f"bload VOUT 0 i = {load_expression()}",
+        f"iload VOUT 0 {pwl(loads, 0.0, LOAD_DELAY_S, EDGE_S)}",
     ]
-    for bit in range(5):
-        lines.append(f"rhigh{bit} VOUT T{bit} 1e12")
-        lines.append(f"rlow{bit} T{bit} 0 1k")
+
+    # drive each trim pin to VOUT or ground
+    levels = list(zip(*(code_bits(code) for code, _, _ in plateaus)))
+    for bit, pin_levels in zip((4, 3, 2, 1, 0), levels):
+        lines.append(f"vlevel{bit} LEVEL{bit} 0 {pwl(pin_levels, pin_levels[0], 0.0, EDGE_S)}")
+        lines.append(f"btrim{bit} T{bit} 0 v = v(VOUT) * v(LEVEL{bit})")
     return lines
 
 
-def set_code(code):
-    commands = []
-    for bit, level in zip((4, 3, 2, 1, 0), code_bits(code)):
-        commands.append(f"alter rhigh{bit} = {'1k' if level else '1e12'}")
-        commands.append(f"alter rlow{bit} = {'1e12' if level else '1k'}")
-    return commands
-
-
-def trim_point():
-    return [f"option temp={TRIM_TEMP}", f"alter vstep dc={trim_step()}"]
-
-
-def measure(label):
-    return ["op", f'echo "point {label} vout=$&v(VOUT) ibias=$&i(vibias)"']
-
-
-def sweep(temp):
+def transient(name, temp, count):
+    stop = plateau_ends(count)[-1]
     return [
         f"option temp={temp}",
-        f"dc vstep 0 {SWEEP_POINTS - 1} 1",
-        "let index = 0",
-        "while index < length(v(VOUT))",
-        "  let vout_point = v(VOUT)[index]",
-        "  let ibias_point = i(vibias)[index]",
-        f'  echo "sweep t{temp}_$&index vout=$&vout_point ibias=$&ibias_point"',
-        "  let index = index + 1",
-        "end",
+        f"tran {EDGE_S / 10:g} {stop:.9g} 0 {MAX_STEP_S:g} uic",
+        f"wrdata {name}.dat v(VOUT) i(vibias)",
     ]
+
+
+def read_table(text, name):
+    """Time, VOUT and bias current rows of a wrdata file."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] == "time":
+            continue
+        try:
+            row = tuple(float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"garbled line in {name}: {line.strip()}")
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"garbled line in {name}: {line.strip()}")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{name} holds no waveform")
+    return rows
+
+
+def plateau_values(rows, ends):
+    """VOUT at the end of each plateau, checked for settling and a running bias."""
+    if rows[-1][0] < ends[-1] * (1 - 1e-9):
+        raise BenchError(f"the transient stopped at {rows[-1][0]:.4g} s of {ends[-1]:.4g} s")
+    values = []
+    for index, end in enumerate(ends):
+        window = [row for row in rows if end - SETTLE_WINDOW_S <= row[0] <= end * (1 + 1e-12)]
+        if len(window) < 2 or abs(window[-1][0] - end) > 1e-12:
+            raise BenchError(f"no time point at the end of plateau {index}")
+        vouts = [row[1] for row in window]
+        drift = max(vouts) - min(vouts)
+        if drift > SETTLE_V:
+            raise BenchError(f"plateau {index} has not settled ({drift * 1e6:.1f} uV in its last {SETTLE_WINDOW_S * 1e6:g} us)")
+        ibias = window[-1][2]
+        if abs(ibias) < MIN_BIAS_A:
+            raise BenchError(f"bias not running at plateau {index} ({ibias:.3g} A)")
+        values.append(window[-1][1])
+    return values
+
+
+def run_deck(lines, work, name):
+    path = os.path.join(work, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n.endc\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    with open(os.path.join(work, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise BenchError(f"ngspice failed on {name}, see {name}.log")
+    return seconds
+
+
+def run_plateaus(header, netlist, work, name, plateaus, temps):
+    """VOUT at each plateau end at each temperature, each from its own powered-down start."""
+    control = [".control", "save VOUT vibias#branch", "set wr_singlescale", "set wr_vecnames"]
+    for temp in temps:
+        control += transient(f"{name}_t{temp}", temp, len(plateaus))
+    for temp in temps:
+        path = os.path.join(work, f"{name}_t{temp}.dat")
+        if os.path.exists(path):
+            os.remove(path)
+    seconds = run_deck(circuit(header, netlist, plateaus) + control, work, name)
+    ends = plateau_ends(len(plateaus))
+    values = {}
+    for temp in temps:
+        path = os.path.join(work, f"{name}_t{temp}.dat")
+        if not os.path.exists(path):
+            raise BenchError(f"ngspice wrote no {name}_t{temp}.dat, see {name}.log")
+        with open(path) as handle:
+            rows = read_table(handle.read(), f"{name}_t{temp}.dat")
+        try:
+            values[temp] = plateau_values(rows, ends)
+        except BenchError as error:
+            raise BenchError(f"{name} at {temp} C: {error}")
+    return values, seconds
 
 
 def describe(label):
@@ -188,24 +246,13 @@ def describe(label):
     return f"{temp} C, {rail:.1f} V, {load * 1e3:g} mA"
 
 
-def run_deck(lines, work, name):
-    path = os.path.join(work, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=600)
-    with open(os.path.join(work, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
-
-
-def measure_codes(base, work, name, codes):
-    control = [".control"] + trim_point()
-    for code in codes:
-        control += set_code(code) + measure(f"code{code}")
-    points = parse_lines(run_deck(base + control, work, name), POINT, len(codes))
-    return {code: vout for code, (_, vout) in zip(codes, points)}
+def measure_codes(header, netlist, work, name, codes):
+    plateaus = [(code, TRIM_RAIL, TRIM_LOAD) for code in codes]
+    values, seconds = run_plateaus(header, netlist, work, name, plateaus, [TRIM_TEMP])
+    table = dict(zip(codes, values[TRIM_TEMP]))
+    listing = ", ".join(f"{code}: {vout:.6f} V" for code, vout in table.items())
+    print(f"{name}: {listing} ({seconds:.1f} s CPU)", flush=True)
+    return table
 
 
 def main():
@@ -214,38 +261,38 @@ def main():
     work = os.environ.get("SIGNOFF_DIR")
     if not (header and netlist and work):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    base = circuit(header, netlist)
 
     # measure the range ends at the trim point
     print(f"trim search at {TRIM_TEMP} C, {TRIM_RAIL} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
-    table = measure_codes(base, work, "ends", ENDS)
+    table = measure_codes(header, netlist, work, "ends", ENDS)
     print(f"untrimmed_error_pct = {abs(table[0] - TARGET_V) / TARGET_V * 100:.4f}")
 
     # measure around the estimate and pick
     estimate = estimate_code(table)
     near = [code for code in (estimate - 1, estimate, estimate + 1) if code in CODES and code not in table]
     if near:
-        table.update(measure_codes(base, work, "near", near))
+        table.update(measure_codes(header, netlist, work, "near", near))
     code = pick_code(table)
     print(f"trim_code = {code}", flush=True)
 
     # hold the code over rail, load and temperature
-    control = [".control"] + set_code(code) + trim_point() + measure("repeat")
-    for temp in TEMPS:
-        control += sweep(temp)
-    output = run_deck(base + control, work, "sweep")
-    repeat = parse_lines(output, POINT, 1)[0][1]
+    plateaus = [(code, *sweep_point(step)) for step in range(SWEEP_POINTS)]
+    print(f"holding code {code} over {SWEEP_POINTS} points at {', '.join(f'{temp} C' for temp in TEMPS)}", flush=True)
+    values, seconds = run_plateaus(header, netlist, work, "sweep", plateaus, TEMPS)
+    repeat = values[TRIM_TEMP][trim_step()]
     if abs(repeat - table[code]) > REPEAT_TOLERANCE_V:
-        raise BenchError("the sweep run did not repeat the search run's mismatch sample")
-    points = parse_lines(output, SWEEP, SWEEP_POINTS * len(TEMPS))
-    worst = max(points, key=lambda point: abs(point[1] - TARGET_V))
-    print(f"worst sweep point: {describe(worst[0])}, {worst[1]:.5f} V")
+        raise BenchError(
+            f"the sweep run did not repeat the search run's mismatch sample ({repeat:.6f} V against {table[code]:.6f} V)"
+        )
+    points = [(f"t{temp}_{step}", values[temp][step]) for temp in TEMPS for step in range(SWEEP_POINTS)]
+    worst = worst_point(points)
+    print(f"sweep: {seconds:.1f} s CPU, worst point {describe(worst[0])}, {worst[1]:.6f} V", flush=True)
     print(f"error_pct = {worst_error_pct([vout for _, vout in points]):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

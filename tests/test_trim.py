@@ -1,6 +1,5 @@
 """Trim bench arithmetic."""
 
-import math
 import os
 import sys
 
@@ -65,32 +64,6 @@ def test_worst_error_empty_fails():
         trim.worst_error_pct([])
 
 
-def test_parse_lines_reads_values():
-    text = "noise\npoint code0 vout=1.2010e+00 ibias=-1.0e-06\npoint code1 vout=1.2034 ibias=1e-6\n"
-    assert trim.parse_lines(text, trim.POINT, 2) == [("code0", 1.201), ("code1", 1.2034)]
-
-
-def test_parse_points_garbled_fails():
-    with pytest.raises(trim.BenchError):
-        trim.parse_lines("point code0 vout=1.2x ibias=1e-6\n", trim.POINT, 1)
-
-
-def test_parse_points_missing_fails():
-    with pytest.raises(trim.BenchError):
-        trim.parse_lines("point code0 vout=1.2 ibias=1e-6\n", trim.POINT, 2)
-
-
-def test_parse_points_dead_bias_fails():
-    with pytest.raises(trim.BenchError):
-        trim.parse_lines("point code0 vout=1.2 ibias=1e-9\n", trim.POINT, 1)
-
-
-def test_parse_lines_keeps_sweeps_apart():
-    text = "point repeat vout=1.2 ibias=1e-6\nsweep t0_0 vout=1.19 ibias=1e-6\nsweep t0_1 vout=1.21 ibias=1e-6\n"
-    assert trim.parse_lines(text, trim.SWEEP, 2) == [("t0_0", 1.19), ("t0_1", 1.21)]
-    assert trim.parse_lines(text, trim.POINT, 1) == [("repeat", 1.2)]
-
-
 @pytest.mark.parametrize("best", [-16, -9, -1, 0, 4, 15])
 def test_estimate_code_known_answer(best):
     table = linear_table(best)
@@ -130,12 +103,107 @@ def test_sweep_runs_the_rail_both_ways():
         trim.sweep_point(trim.SWEEP_POINTS)
 
 
-def test_step_expressions_match_the_grid():
-    def evaluate(expression, step):
-        return eval(expression.replace("v(STEP)", str(float(step))), {"floor": math.floor})
+def test_worst_point_either_order():
+    points = [("t0_0", 1.1990), ("t27_3", 1.2070), ("t85_23", 1.1940)]
+    assert trim.worst_point(points) == ("t27_3", 1.2070)
+    assert trim.worst_point(points[::-1]) == ("t27_3", 1.2070)
+    with pytest.raises(trim.BenchError):
+        trim.worst_point([])
 
-    for step in range(trim.SWEEP_POINTS):
-        rail, load = trim.sweep_point(step)
-        print(f"step {step}: {rail} V, {load * 1e3:g} mA")
-        assert evaluate(trim.rail_expression(), step) == pytest.approx(rail, abs=1e-9)
-        assert evaluate(trim.load_expression(), step) == pytest.approx(load, abs=1e-12)
+
+def pwl_corners(text):
+    numbers = [float(field) for field in text[len("pwl("):-1].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_pwl_holds_each_value_to_its_plateau_end():
+    corners = pwl_corners(trim.pwl([2.4, 1.8, 3.3], 0.0, 0.0, trim.RISE_S))
+    ends = trim.plateau_ends(3)
+    print(corners)
+    assert corners[0] == (0.0, 0.0)
+    assert corners[1] == pytest.approx((trim.RISE_S, 2.4))
+    assert corners[2] == pytest.approx((ends[0], 2.4))
+    assert corners[3] == pytest.approx((ends[0] + trim.EDGE_S, 1.8))
+    assert corners[-1] == pytest.approx((ends[2], 3.3))
+    times = [time for time, _ in corners]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    for end in ends:
+        assert any(abs(time - end) < 1e-15 for time in times)
+
+
+def test_pwl_delays_the_first_value():
+    corners = pwl_corners(trim.pwl([1e-3, 2e-3], 0.0, trim.LOAD_DELAY_S, trim.EDGE_S))
+    assert corners[1] == pytest.approx((trim.LOAD_DELAY_S, 0.0))
+    assert corners[2] == pytest.approx((trim.LOAD_DELAY_S + trim.EDGE_S, 1e-3))
+
+
+def test_circuit_sets_the_trim_pins_of_each_plateau():
+    plateaus = [(0, 2.4, 1e-3), (-16, 2.4, 1e-3), (5, 1.8, 0.0)]
+    lines = trim.circuit("header.spice", "cells.spice", plateaus)
+    for bit, column in zip((4, 3, 2, 1, 0), range(5)):
+        source = next(line for line in lines if line.startswith(f"vlevel{bit} "))
+        levels = [value for _, value in pwl_corners(source.split(" ", 3)[3])][1::2]
+        assert levels == [trim.code_bits(code)[column] for code, _, _ in plateaus]
+        assert f"btrim{bit} T{bit} 0 v = v(VOUT) * v(LEVEL{bit})" in lines
+
+
+def waveform(finals, tail=0.0, bias=-1e-6, stop=None):
+    """Rows that settle to each final value, with an optional slow tail left at the end."""
+    ends = trim.plateau_ends(len(finals))
+    rows = []
+    start = 0.0
+    for index, (end, final) in enumerate(zip(ends, finals)):
+        count = 50
+        for step in range(1, count + 1):
+            time = start + (end - start) * step / count
+            remaining = (end - time) / (end - start)
+            rows.append((time, final + 0.01 * remaining**8 + tail * remaining, bias))
+        start = end
+    if stop is not None:
+        rows = [row for row in rows if row[0] <= stop]
+    return rows
+
+
+def test_plateau_values_known_answer():
+    rows = waveform([1.2010, 1.1950, 1.2003])
+    assert trim.plateau_values(rows, trim.plateau_ends(3)) == pytest.approx([1.2010, 1.1950, 1.2003])
+
+
+def test_plateau_values_unsettled_fails():
+    rows = waveform([1.2010, 1.1950], tail=1e-4)
+    with pytest.raises(trim.BenchError, match="settled"):
+        trim.plateau_values(rows, trim.plateau_ends(2))
+
+
+def test_plateau_values_dead_bias_fails():
+    rows = waveform([1.2010], bias=-1e-9)
+    with pytest.raises(trim.BenchError, match="bias"):
+        trim.plateau_values(rows, trim.plateau_ends(1))
+
+
+def test_plateau_values_short_run_fails():
+    ends = trim.plateau_ends(3)
+    rows = waveform([1.2010, 1.1950, 1.2003], stop=ends[1])
+    with pytest.raises(trim.BenchError, match="stopped"):
+        trim.plateau_values(rows, ends)
+
+
+def test_plateau_values_missing_end_point_fails():
+    ends = trim.plateau_ends(2)
+    rows = [row for row in waveform([1.2010, 1.1950]) if abs(row[0] - ends[0]) > 1e-12]
+    with pytest.raises(trim.BenchError, match="end of plateau 0"):
+        trim.plateau_values(rows, ends)
+
+
+def test_read_table_reads_columns():
+    text = " time v(VOUT) i(vibias)\n 1.0e-06 1.2001 -1.0e-06\n 2.0e-06 1.2002 -1.0e-06\n"
+    assert trim.read_table(text, "run.dat") == [(1e-6, 1.2001, -1e-6), (2e-6, 1.2002, -1e-6)]
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", " time v(VOUT) i(vibias)\n", " 1.0e-06 1.2x -1.0e-06\n", " 1.0e-06 1.2001\n", " 1.0e-06 nan -1.0e-06\n", " 1.0e-06 1.2 -1.0e-06 7\n"],
+)
+def test_read_table_missing_or_garbled_fails(text):
+    with pytest.raises(trim.BenchError):
+        trim.read_table(text, "run.dat")
