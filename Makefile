@@ -50,11 +50,16 @@ pending:
 	@echo "signoff/pending:"
 	@sed -e '/^\s*#/d' -e '/^\s*$$/d' -e 's/^/  /' signoff/pending
 
+# run every configuration at once, because the drawn core's own run is short
+# and would otherwise wait for the macro's, then print each log in turn
 signoff:
 	@mkdir -p build; status=0; for config in $(SIGNED); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee $$log || status=1; \
+	  echo "signoff run $$config, log in $$log"; \
+	  (signoff run $$config > $$log 2>&1) & \
+	done; wait; for config in $(SIGNED); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "==== signoff run $$config"; cat $$log; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

@@ -2,6 +2,10 @@
 
 .include spice/jelvreg.spice
 
+* KLU factors the extracted core's coupled matrix many times faster than the
+* default solver.
+.option klu
+
 * rail and storage capacitor
 vsupply SUPPLY 0 {vdd}
 rsupply SUPPLY VRECT 0.5
@@ -27,17 +31,19 @@ vclosegate GATEPASS GATE 0
 xpg VRECT VOUT VREF EN IBPG BIASOK PG 0 power_good
 cpg PG 0 20f
 
-* Step the load 0 to 3 mA and back twice, first with 1 us edges and then with
-* 100 ns edges, holding each level for 25 us. The first step waits 50 us,
-* because at ss_cold the operating point comes from ngspice's transient
-* fallback and the step detector's held level needs that long to settle.
+* Start powered down (uic) with the storage capacitor charged to the supply, a
+* state that the bench sets, because the operating point needs ngspice's
+* transient fallback at ss_cold. The core starts up within 20 us. Then step the
+* load 0 to 3 mA and back, first with 1 us edges and then with 100 ns edges,
+* holding each level for 25 us.
+.ic v(VRECT)={vdd} v(STORAGETOP)={vdd} v(STORAGEMID)={vdd}
 cload VOUT 0 1n
 iload VOUT 0 pwl(0 0 50u 0 51u 3m 75u 3m 76u 0 100u 0 100.1u 3m 125u 3m 125.1u 0 150u 0)
 
 .control
 save VOUT PG GATE VRECT BIASOK i(vibamp)
 echo "loadstep: 0 to 3 mA and back, 1 us and 100 ns edges"
-tran 10n 150u 0 10n
+tran 10n 150u 0 10n uic
 
 * check the bias and the output before the first step
 let biasflag = -1

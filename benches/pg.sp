@@ -1,6 +1,10 @@
 jelvreg power-good thresholds on a slow ramp and a rail decay
 .include spice/jelvreg.spice
 
+* The five cases each hold an extracted regulator core, whose coupled matrix KLU
+* factors many times faster than the default solver.
+.option klu
+
 * slow ramp case: the regulator follows its own reference, power_good sees a fixed one
 .subckt ramp_case RAIL REF_RAMP VOUT PG BIASOK bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 ren EN RAIL 10k
@@ -81,22 +85,20 @@ vrelease release 0 pwl(0 1 1 1)
 xunloaded rail_unloaded release vout_unloaded pg_unloaded decay_case
 xloaded rail_loaded release vout_loaded pg_loaded decay_case RLOAD=400
 .model precharge_switch sw vt=0.5 ron=1 roff=1e12
+.ic v(rail_unloaded)={vdd} v(rail_loaded)={vdd}
 vsupply_probe supply_probe 0 {vdd}
-
-* Start the operating point near the state that each case holds, because without
-* it the operating point needs ngspice's transient fallback at ss_cold.
-.nodeset v(vout_lowest)=1.065 v(vout_nominal)=1.1 v(vout_highest)=1.133 v(vout_unloaded)=1.2 v(vout_loaded)=1.2
-.nodeset v(xlowest.fb)=0.55 v(xnominal.fb)=0.55 v(xhighest.fb)=0.55 v(xunloaded.xtop.fb)=0.6 v(xloaded.xtop.fb)=0.6
-.nodeset v(pg_lowest)=0 v(pg_nominal)=0 v(pg_highest)=0 v(pg_unloaded)=1.2 v(pg_loaded)=1.2
 
 .control
 save vout_lowest vout_nominal vout_highest pg_lowest pg_nominal pg_highest ok_lowest ok_nominal ok_highest
 save vout_unloaded pg_unloaded rail_unloaded vout_loaded pg_loaded rail_loaded
 let supply = @vsupply_probe[dc]
 
-* run the slow ramps while the decay cases are held at the supply
+* Both runs start powered down (uic), every node at 0 V and each source at its
+* first value, with the storage capacitors of the decay cases charged to the
+* supply, because the operating point needs ngspice's transient fallback at
+* ss_cold. The cases start up within 20 us, before any edge is taken.
 echo "pg: slow ramps at codes -16, 0, +15"
-tran 0.1u 440u 0 1u
+tran 0.1u 440u 0 0.5u uic
 
 * check the bias in each ramp case, then take every edge
 foreach case lowest nominal highest
@@ -105,8 +107,8 @@ foreach case lowest nominal highest
   if ok > 0.5 * supply
     let time_rise = 0
     let time_fall = 0
-    meas tran time_rise when v(pg_$case)=0.6 rise=1
-    meas tran time_fall when v(pg_$case)=0.6 fall=1
+    meas tran time_rise when v(pg_$case)=0.6 rise=1 from=20u
+    meas tran time_fall when v(pg_$case)=0.6 fall=1 from=20u
     if time_rise > 0
       meas tran threshold find v(vout_$case) at=time_rise
       echo "threshold_v = $&threshold"
@@ -120,15 +122,15 @@ foreach case lowest nominal highest
   end
 end
 
-* hold the ramp cases still and release the pre-charged rails at 10 us
+* hold the ramp cases still and release the pre-charged rails at 60 us
 alter @vramp[pwl] = [ 0 0.55 1 0.55 ]
-alter @vrelease[pwl] = [ 0 1 10u 1 10.1u 0 ]
+alter @vrelease[pwl] = [ 0 1 60u 1 60.1u 0 ]
 
 * run until the unloaded rail is below 1 V, with a bound at 0.2 mV/us
-let stop = (supply - 1.0) / 200 + 500e-6
+let stop = (supply - 1.0) / 200 + 550e-6
 echo "pg: rail decays, at most $&stop s"
 stop when v(rail_unloaded) lt 1.0
-tran 0.1u $&stop 0 2u
+tran 0.1u $&stop 0 2u uic
 if length(time) > 1
   let end = time[length(time) - 1]
   echo "pg: stopped at $&end s"
@@ -137,8 +139,8 @@ end
 * falling edges during the decays
 let time_unloaded = 0
 let time_loaded = 0
-meas tran time_unloaded when v(pg_unloaded)=0.6 fall=1
-meas tran time_loaded when v(pg_loaded)=0.6 fall=1
+meas tran time_unloaded when v(pg_unloaded)=0.6 fall=1 from=60u
+meas tran time_loaded when v(pg_loaded)=0.6 fall=1 from=60u
 if time_unloaded > 0
   meas tran threshold find v(vout_unloaded) at=time_unloaded
   echo "threshold_v = $&threshold"

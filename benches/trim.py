@@ -11,8 +11,10 @@ TARGET_V = 1.200
 TRIM_TEMP = 27
 TRIM_RAIL = 2.4
 TRIM_LOAD = 1e-3
-RAILS = (1.8, 2.1, 2.4, 2.7, 3.0, 3.3)
-LOADS = (0.0, 1e-3, 2e-3, 3e-3)
+# Output error moves monotonically with rail and load, so the hold keeps the ends
+# and the trim point of each range.
+RAILS = (1.8, 2.4, 3.3)
+LOADS = (0.0, 1e-3, 3e-3)
 SWEEP_POINTS = len(RAILS) * len(LOADS)
 TEMPS = (0, 27, 85)
 CODES = range(-16, 16)

@@ -197,8 +197,9 @@ the time (the drawn and extracted regulator core once it existed).
    * - C7
      - The operating points of pg and bridgestress converged only through ngspice's transient fallback.
      - Low
-     - pg sets node hints for each case's output, feedback node and PG level, and decouples the rail that
-       its ramp cases share. The bridgestress operating point converges since the clamp divider is always on.
+     - pg starts both of its runs powered down (uic) from a state that it sets, with the storage
+       capacitors of the decay cases charged, and its ramp rail carries 100 nF. The bridgestress operating
+       point converges since the clamp divider is always on.
      - pg and bridgestress at tt, ss_cold and ff_hot: no transient operating point in the logs.
 
 Review of the changed amplifier

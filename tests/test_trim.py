@@ -89,15 +89,15 @@ def test_estimate_code_falling_table_fails():
 
 
 def test_describe_sweep_label():
-    assert trim.describe("t85_13") == "85 C, 2.1 V, 2 mA"
+    assert trim.describe("t85_7") == "85 C, 2.4 V, 3 mA"
     assert trim.describe("t0_0") == "0 C, 1.8 V, 0 mA"
 
 
 def test_sweep_runs_the_rail_both_ways():
-    assert trim.describe("t27_7") == "27 C, 3.0 V, 1 mA"
-    assert trim.sweep_point(5) == (3.3, 0.0)
-    assert trim.sweep_point(6) == (3.3, 1e-3)
-    assert trim.sweep_point(11) == (1.8, 1e-3)
+    assert trim.describe("t27_5") == "27 C, 1.8 V, 1 mA"
+    assert trim.sweep_point(2) == (3.3, 0.0)
+    assert trim.sweep_point(3) == (3.3, 1e-3)
+    assert trim.sweep_point(8) == (3.3, 3e-3)
     assert trim.sweep_point(trim.trim_step()) == (trim.TRIM_RAIL, trim.TRIM_LOAD)
     with pytest.raises(trim.BenchError):
         trim.sweep_point(trim.SWEEP_POINTS)

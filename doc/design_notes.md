@@ -162,6 +162,10 @@ With the kick path in place, the pg bench at tt stopped with a collapsed time st
 
 At ss_cold the loadstep bench gets its operating point from ngspice's transient fallback, with the first cut too. HOLD then starts far from VOUT, and a step at 10 us found the detector unsettled. The first step now comes at 50 us.
 
+### GATE-break margin at 0 C and 3.3 V (open)
+
+The crossings run (`make crossings`, doc/crossings.md) found the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. At the fast crossing the margin falls with load from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA. GATE sits at 2.31 V at 3 mA there. The FB-break margin at the same crossings is 72.7 deg or more. The cause has not been analysed, and the case is not mended. It stands in signoff/pending.
+
 ## Bias and power-good
 
 ### Bias start-up on a rail ramp
@@ -211,9 +215,9 @@ The first version of pgtrip stepped the rail from the supply down to 1.2 V in 2 
 
 ### pg operating point at ss_cold
 
-At ss_cold the operating point of the pg bench failed gmin and source stepping and came only from ngspice's transient fallback. The bench now sets node hints (.nodeset) for each case's output, feedback node and PG level, and gmin stepping converges at every corner.
+At ss_cold the operating point of the pg bench failed gmin and source stepping and came only from ngspice's transient fallback. Node hints (.nodeset) for each case's output, feedback node and PG level made gmin stepping converge on the schematic, but not once the bench selected KLU for the extracted core. Both runs of the bench now start powered down (uic) from a state that the bench sets: every node at 0 V and the storage capacitors of the decay cases charged to the supply. The cases start up within 20 us, and every edge is taken after that. The rail that the three ramp cases share carries the storage capacitor's 100 nF and the ramps run with a maximum step of 0.5 us, because ngspice otherwise stalled on that rail at a PG edge at tt.
 
-## Testbenches
+The loadstep bench starts the same way, with its storage capacitor charged, because its operating point at ss_cold also came from the transient fallback.
 
 ### Inline comments on device lines
 
@@ -231,7 +235,13 @@ In ngspice control scripts `<` and `>` redirect input and output outside `if` an
 
 ### Trim testbench run time
 
-The trim bench first took every point as a separate operating point, and each needed gmin stepping through the rppd ladder (0.6 s a point, 40 s a sample). It now measures the code range ends, estimates the code from them, measures the three codes around the estimate and holds the chosen code through DC sweeps of rail and load at each temperature, which continue from the previous point. A sample takes about 17 s. The sweep run repeats the chosen code's operating point and fails if it differs from the search run by more than 1 uV, which would mean that the two runs drew different mismatch.
+The trim bench first took every point as a separate operating point, and each needed gmin stepping through the rppd ladder (0.6 s a point, 40 s a sample). It then measured the code range ends, estimated the code from them, measured the codes around the estimate and held the chosen code through DC sweeps of rail and load at each temperature (about 17 s a sample on the schematic).
+
+On the extracted core that took 53 s a sample, and the operating points became fragile. In a run of 40 samples at tt, 3 samples failed because one operating point of the code search did not finish within 600 s, although gmin stepping, source stepping and the transient fallback were all tried. A netlist with the parallel fingers merged failed on 23 of 40 samples in the same way. The bench now takes no operating point. Each deck is a transient from a powered-down start (uic), with the rail ramped up and the trim pins, rail and load stepped as PWL staircases through plateaus of 25 us, and VOUT is read at the end of each plateau. A plateau whose output still moves by more than 3 uV in its last 5 us fails the sample. On one sample at tt the figures agree with the operating-point bench within 8.6 uV on the extracted core and 6.3 uV on the schematic. The hold sweep keeps the ends and the trim point of each range (1.8, 2.4 and 3.3 V by 0, 1 and 3 mA at 0, 27 and 85 C), because the output moves monotonically with rail and load. The worst points of the earlier 6 by 4 grid in the runs read here lay at its ends (0 C, 1.8 V, 0 mA and 85 C, 1.8 V, 3 mA).
+
+### Simulation time on the extracted core
+
+On the extracted core the chain bench had not finished after 20 minutes, against about 6 minutes on the schematic. The number of time points was the same, but the matrix factorization took 170 times longer, because the wiring capacitance couples many nets and the default solver fills the matrix in. KLU cuts that to about a sixth of the whole run, and the chain now takes about 17 minutes at tt. The chain, pg and loadstep benches select KLU in their own decks. It is not set for the whole configuration, because its operating points with gmin stepping failed on the trim decks, and because it breaks .noise.
 
 ### Time step at the power-good falling edge
 
