@@ -31,7 +31,7 @@ PLATEAU_S = 25e-6
 EDGE_S = 2e-6
 MAX_STEP_S = 1e-6
 SETTLE_WINDOW_S = 5e-6
-SETTLE_V = 3e-6
+SETTLE_V = 20e-6
 
 
 class BenchError(Exception):
