@@ -180,7 +180,7 @@ the time (the drawn and extracted regulator core once it existed).
        outside the window) with a 6.4 mV sigma. Now the worst rising trips are 1.1836, 1.1822 and 1.1861 V
        and the worst falls at 30 mV/us 1.1485, 1.1427 and 1.1512 V (tt, ss_cold, ff_hot), with a 3.3 mV
        sigma. The tail node is at 40 mV at ss_cold. pg (nominal): power_good 1.1721 to 1.1764 V at tt,
-       pg_decay_loaded 1.1653, 1.1630 and 1.1662 V.
+       pg_decay_loaded 1.1651, 1.1628 and 1.1660 V.
    * - C5
      - The chain held the rail at 2.85 V at ff_hot, so the macro never ran from the carrier between 2.85 and
        3.3 V.
@@ -283,7 +283,13 @@ path into the loop, slow rail ramps and start-up, wake-up and the rail decay aft
 Runs
 ----
 
-Every figure above comes from the schematic, in the `signoff run signoff/jelvreg.toml` that `.ci/run`
-made on a clean clone of commit 68c969f, except R3, which comes from `make rectifier-precharge` at tt on
-the same commit. The S1 and S4 figures for the earlier designs come from `signoff sim` runs of the loop
-and startup benches at the corner named, made while the blocks were designed.
+The figures of the first and second reviews come from the schematic, in the `signoff run
+signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 68c969f, except R3, which comes from
+``make rectifier-precharge`` at tt on the same commit. The S1 and S4 figures for the earlier designs come from
+``signoff sim`` runs of the loop and startup benches at the corner named, made while the blocks were designed.
+
+The figures of the review of the first cut come from ``signoff sim`` runs of the bench named, one corner at a
+time. The rectifier, bias and power-good are schematics in every run. The regulator core is the schematic in
+the C1, C2, C5 and C6 figures and in the copies with the pass gate tied to VRECT, and the extracted core in
+the other C3 figures, in the pg figures of C4 and in C7. The pgtrip figures of C4 do not include the core. The K rows come from the
+review's hand calculations, and their outcome column quotes ``signoff sim`` runs on the schematic.

@@ -2,8 +2,9 @@
 
 jelvreg takes the 13.56 MHz carrier of an implant's secondary coil and delivers a trimmed 1.20 V core rail
 with power-good. It is built for a duty-cycled stimulator, where the rail between bursts is carried by an
-off-chip 100 nF storage capacitor. This edition describes the schematic design. The regulator core is not
-drawn yet, so every figure below comes from schematic simulations with estimated wire loads.
+off-chip 100 nF storage capacitor. The regulator core (error amplifier, pass device, trim ladder and
+compensation capacitor) is drawn, and every figure of the macro is simulated with its extracted netlist. The
+rectifier, bias and power-good are schematics with estimated wire loads.
 
 ## Operation
 
@@ -23,6 +24,15 @@ rectifier charges VRECT whether EN is high or low.
 The trim code is two's complement. All-low pins select code 0, the nominal ladder ratio, which is what the
 pins read while VOUT is still rising. Each step up raises VOUT by about 0.2%, and the range is about
 -3.1% to +3.4% of the nominal output. The production code is chosen at 27 C, 2.4 V and 1 mA and then held.
+
+### Load steps
+
+The regulator follows slow load changes over the whole 0 to 3 mA range, but not a step of the whole range
+in 1 us. Such a step takes VOUT down by about 70 to 80 mV and its release up by about 80 mV, and PG
+deasserts during the dip. The amplifier corrects the error through its compensation capacitor only, so a
+faster step gives a larger excursion. If your load can step by more than about 1 mA within a few
+microseconds, spread the step over time, and do not treat a short PG deassertion during such a step as a
+brown-out. Output capacitors other than 1 nF are not characterised.
 
 ### Special cases
 
