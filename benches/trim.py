@@ -25,6 +25,7 @@ REPEAT_TOLERANCE_V = 1e-6
 # Every run starts powered down and steps through plateaus in time, because
 # an operating point of the extracted core can fail even with gmin stepping.
 RISE_S = 5e-6
+RISE_RETRIES_S = (8e-6, 13e-6)
 LOAD_DELAY_S = 40e-6
 START_S = 80e-6
 PLATEAU_S = 25e-6
@@ -35,6 +36,10 @@ SETTLE_V = 20e-6
 
 
 class BenchError(Exception):
+    pass
+
+
+class TransientStopped(BenchError):
     pass
 
 
@@ -127,13 +132,13 @@ def pwl(values, initial, first_edge, first_rise):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def circuit(header, netlist, plateaus):
+def circuit(header, netlist, plateaus, rise=RISE_S):
     """Bench deck for plateaus of (code, rail, load), from a powered-down start."""
     rails = [rail for _, rail, _ in plateaus]
     loads = [load for _, _, load in plateaus]
     lines = ["* trim bench", f".include {header}", f".include {netlist}", ""]
     lines += [
-        f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, RISE_S)}",
+        f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, rise)}",
         "rrail rail_source VRECT 1",
         "ren VRECT EN 10k",
         "vref vref_source 0 {vref}",
@@ -185,7 +190,7 @@ def read_table(text, name):
 def plateau_values(rows, ends):
     """VOUT at the end of each plateau, checked for settling and a running bias."""
     if rows[-1][0] < ends[-1] * (1 - 1e-9):
-        raise BenchError(f"the transient stopped at {rows[-1][0]:.4g} s of {ends[-1]:.4g} s")
+        raise TransientStopped(f"the transient stopped at {rows[-1][0]:.4g} s of {ends[-1]:.4g} s")
     values = []
     for index, end in enumerate(ends):
         window = [row for row in rows if end - SETTLE_WINDOW_S <= row[0] <= end * (1 + 1e-12)]
@@ -218,27 +223,40 @@ def run_deck(lines, work, name):
 
 def run_plateaus(header, netlist, work, name, plateaus, temps):
     """VOUT at each plateau end at each temperature, each from its own powered-down start."""
-    control = [".control", "save VOUT vibias#branch", "set wr_singlescale", "set wr_vecnames"]
-    for temp in temps:
-        control += transient(f"{name}_t{temp}", temp, len(plateaus))
-    for temp in temps:
-        path = os.path.join(work, f"{name}_t{temp}.dat")
-        if os.path.exists(path):
-            os.remove(path)
-    seconds = run_deck(circuit(header, netlist, plateaus) + control, work, name)
     ends = plateau_ends(len(plateaus))
     values = {}
-    for temp in temps:
-        path = os.path.join(work, f"{name}_t{temp}.dat")
-        if not os.path.exists(path):
-            raise BenchError(f"ngspice wrote no {name}_t{temp}.dat, see {name}.log")
-        with open(path) as handle:
-            rows = read_table(handle.read(), f"{name}_t{temp}.dat")
-        try:
-            values[temp] = plateau_values(rows, ends)
-        except BenchError as error:
-            raise BenchError(f"{name} at {temp} C: {error}")
-    return values, seconds
+    seconds = 0.0
+    pending = list(temps)
+
+    # Rerun a temperature whose start-up stopped with a collapsed time step on a
+    # slower rail ramp, because such a stop depends on the ramp and not on the core.
+    for attempt, rise in enumerate((RISE_S,) + RISE_RETRIES_S):
+        control = [".control", "save VOUT vibias#branch", "set wr_singlescale", "set wr_vecnames"]
+        for temp in pending:
+            control += transient(f"{name}_t{temp}", temp, len(plateaus))
+            path = os.path.join(work, f"{name}_t{temp}.dat")
+            if os.path.exists(path):
+                os.remove(path)
+        deck = name if attempt == 0 else f"{name}_retry{attempt}"
+        seconds += run_deck(circuit(header, netlist, plateaus, rise) + control, work, deck)
+        stopped = []
+        for temp in pending:
+            path = os.path.join(work, f"{name}_t{temp}.dat")
+            if not os.path.exists(path):
+                raise BenchError(f"ngspice wrote no {name}_t{temp}.dat, see {deck}.log")
+            with open(path) as handle:
+                rows = read_table(handle.read(), f"{name}_t{temp}.dat")
+            try:
+                values[temp] = plateau_values(rows, ends)
+            except TransientStopped as error:
+                print(f"{name} at {temp} C: {error} with a {rise * 1e6:g} us rail ramp", flush=True)
+                stopped.append(temp)
+            except BenchError as error:
+                raise BenchError(f"{name} at {temp} C: {error}")
+        pending = stopped
+        if not pending:
+            return values, seconds
+    raise BenchError(f"{name} at {', '.join(f'{temp} C' for temp in pending)}: the transient stopped on every rail ramp")
 
 
 def describe(label):

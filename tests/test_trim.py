@@ -184,8 +184,17 @@ def test_plateau_values_dead_bias_fails():
 def test_plateau_values_short_run_fails():
     ends = trim.plateau_ends(3)
     rows = waveform([1.2010, 1.1950, 1.2003], stop=ends[1])
-    with pytest.raises(trim.BenchError, match="stopped"):
+    with pytest.raises(trim.TransientStopped, match="stopped"):
         trim.plateau_values(rows, ends)
+
+
+def test_rail_ramp_retries_are_slower():
+    print("retry ramps:", trim.RISE_RETRIES_S)
+    ramps = (trim.RISE_S,) + trim.RISE_RETRIES_S
+    assert list(ramps) == sorted(set(ramps))
+    first = trim.circuit("header", "netlist", [(0, 2.4, 1e-3)])[4]
+    slow = trim.circuit("header", "netlist", [(0, 2.4, 1e-3)], trim.RISE_RETRIES_S[0])[4]
+    assert first.startswith("vrail") and slow.startswith("vrail") and first != slow
 
 
 def test_plateau_values_missing_end_point_fails():

@@ -237,7 +237,7 @@ In ngspice control scripts `<` and `>` redirect input and output outside `if` an
 
 The trim bench first took every point as a separate operating point, and each needed gmin stepping through the rppd ladder (0.6 s a point, 40 s a sample). It then measured the code range ends, estimated the code from them, measured the codes around the estimate and held the chosen code through DC sweeps of rail and load at each temperature (about 17 s a sample on the schematic).
 
-On the extracted core that took 53 s a sample, and the operating points became fragile. In a run of 40 samples at tt, 3 samples failed because one operating point of the code search did not finish within 600 s, although gmin stepping, source stepping and the transient fallback were all tried. A netlist with the parallel fingers merged failed on 23 of 40 samples in the same way. The bench now takes no operating point. Each deck is a transient from a powered-down start (uic), with the rail ramped up and the trim pins, rail and load stepped as PWL staircases through plateaus of 25 us, and VOUT is read at the end of each plateau. A plateau whose output still moves by more than 20 uV in its last 5 us fails the sample. With 3 uV, 16 of 40 samples at tt failed at 85 C on the step from 2.4 to 3.3 V at no load, where the output still moved by up to 7.3 uV. On one sample at tt the figures agree with the operating-point bench within 8.6 uV on the extracted core and 6.3 uV on the schematic. The hold sweep keeps the ends and the trim point of each range (1.8, 2.4 and 3.3 V by 0, 1 and 3 mA at 0, 27 and 85 C), because the output moves monotonically with rail and load. The worst points of the earlier 6 by 4 grid in the runs read here lay at its ends (0 C, 1.8 V, 0 mA and 85 C, 1.8 V, 3 mA).
+On the extracted core that took 53 s a sample, and the operating points became fragile. In a run of 40 samples at tt, 3 samples failed because one operating point of the code search did not finish within 600 s, although gmin stepping, source stepping and the transient fallback were all tried. A netlist with the parallel fingers merged failed on 23 of 40 samples in the same way. The bench now takes no operating point. Each deck is a transient from a powered-down start (uic), with the rail ramped up and the trim pins, rail and load stepped as PWL staircases through plateaus of 25 us, and VOUT is read at the end of each plateau. A plateau whose output still moves by more than 20 uV in its last 5 us fails the sample. With 3 uV, 16 of 40 samples at tt failed at 85 C on the step from 2.4 to 3.3 V at no load, where the output still moved by up to 7.3 uV. The powered-down start has its own hazard. In one sample at ss_cold (sample 25) the run at 0 C stopped with a collapsed time step 1.1 us into the 5 us rail ramp. A run that stops that way is repeated on a rail ramp of 8 us and then 13 us, and that sample then settles normally. On one sample at tt the figures agree with the operating-point bench within 8.6 uV on the extracted core and 6.3 uV on the schematic. The hold sweep keeps the ends and the trim point of each range (1.8, 2.4 and 3.3 V by 0, 1 and 3 mA at 0, 27 and 85 C), because the output moves monotonically with rail and load. The worst points of the earlier 6 by 4 grid in the runs read here lay at its ends (0 C, 1.8 V, 0 mA and 85 C, 1.8 V, 3 mA).
 
 ### Simulation time on the extracted core
 
