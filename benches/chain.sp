@@ -10,7 +10,9 @@ jelvreg chain from the coil carrier to the core rail
 * The coil peak is left free and printed, because bridgestress judges the bridge devices.
 .param rail_target = {min(vdd, 3.25)}
 .csparam rail_target = {min(vdd, 3.25)}
-.param emf_start = 0.36
+* Start the coil's EMF near its steady value for the rail target, about an
+* eighth of the rail plus both bridge drops, so the rail hold settles early.
+.param emf_start = {(rail_target + 0.44) / 7.96}
 
 * coil and tuning
 bemf emf AC2 v = v(amplitude) * sin(2 * pi * fcarrier * time)
@@ -50,21 +52,21 @@ cload VOUT 0 1n
 
 .control
 save v(VOUT) v(VRECT) v(PG) v(amplitude) v(AC1) v(AC2)
-tran 1n 30u 0 1n
+tran 1n 20u 0 1n
 
 * keep the main waveforms for the datasheet plot
 wrdata chain_waveforms.txt v(VRECT) v(VOUT) v(PG) v(AC1)-v(AC2)
 
 let period = 1 / 13.56e6
-let window_start = 30u - 136 * period
-meas tran vout_avg avg v(VOUT) from=$&window_start to=30u
-meas tran rail_avg avg v(VRECT) from=$&window_start to=30u
-let ripple_start = 30u - 5 * period
-meas tran vout_max max v(VOUT) from=$&ripple_start to=30u
-meas tran vout_min min v(VOUT) from=$&ripple_start to=30u
+let window_start = 20u - 136 * period
+meas tran vout_avg avg v(VOUT) from=$&window_start to=20u
+meas tran rail_avg avg v(VRECT) from=$&window_start to=20u
+let ripple_start = 20u - 5 * period
+meas tran vout_max max v(VOUT) from=$&ripple_start to=20u
+meas tran vout_min min v(VOUT) from=$&ripple_start to=20u
 let coil = abs(v(AC1) - v(AC2))
-meas tran coil_peak max coil from=$&window_start to=30u
-meas tran emf_avg avg v(amplitude) from=$&window_start to=30u
+meas tran coil_peak max coil from=$&window_start to=20u
+meas tran emf_avg avg v(amplitude) from=$&window_start to=20u
 echo "rail_v = $&rail_avg"
 echo "emf_v = $&emf_avg"
 echo "coil_peak_v = $&coil_peak"

@@ -121,9 +121,34 @@ benches/plot_chain.py from the last `make sim`.
 
 ### Notes on the simulations
 
-ngspice found the first operating point of the pg and bridgestress testbenches only through its transient
-fallback. The pg testbench checks that the bias runs in each case before it takes an edge, and the
-bridgestress testbench measures only after three 20-cycle blocks in which the rail moved less than 0.1 mV.
+The pg and loadstep testbenches start powered down from a state that they set (uic, with the storage
+capacitors charged), because their operating points otherwise need ngspice's transient fallback at ss_cold.
+The trim testbench reaches every point through plateaus of a transient for the same reason. The chain, pg and
+loadstep testbenches select the KLU solver, which factors the extracted core's matrix many times faster.
+The extracted netlist carries a shunt of 1 pS from every node to ground (gshunt), at most 3.3 pA a node,
+without which its operating points fail. The kit's MOS models drop their own estimate of overlap and fringe
+capacitance in the extracted netlist (pre_layout=0), and the extraction does not replace all of it, so the
+pass gate reads about 0.2 pF lower there than on the schematic.
+
+## Layout
+
+![Drawn regulator core](regulator_core_layout.png)
+
+The regulator core is drawn by layout/regulator_core.py (`make layout`) in 279.3 um by 209.0 um
+(58,389 um2). The input pair is common-centroid with dummies, the folding sinks and mirror loads are
+interdigitated, the 77 ladder units sit in one row with two dummies at each end, and the pass device is one
+array of 24 fingers on 4 um Metal3 buses for VRECT and VOUT, which carry 8 mA by the Metal3 current-density
+rule of the SG13G2 Process Specification (Section 2.15). Every port is labelled on Metal3 in the top cell. The
+core passes KLayout DRC with no error and matches its schematic in netgen LVS, and its extracted netlist
+carries capacitance only. Antenna and density rules are not run. `make layout-plot` draws the plot above.
+
+## Crossings
+
+doc/crossings.md lists each block's shortest testbench at slow devices with 0 C and 3.3 V, fast devices
+with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
+worst-case passives at 0 C and 3.3 V. Three cases miss there. The phase margin with the loop broken at GATE
+falls to 38 deg at 0 C and 3.3 V, PG does not rise within the short bench's ramp at fast devices, 0 C and
+3.3 V, and the load steps miss as they do at the sign-off corners.
 
 ## Open items
 

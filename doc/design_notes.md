@@ -241,7 +241,7 @@ On the extracted core that took 53 s a sample, and the operating points became f
 
 ### Simulation time on the extracted core
 
-On the extracted core the chain bench had not finished after 20 minutes, against about 6 minutes on the schematic. The number of time points was the same, but the matrix factorization took 170 times longer, because the wiring capacitance couples many nets and the default solver fills the matrix in. KLU cuts that to about a sixth of the whole run, and the chain now takes about 17 minutes at tt. The chain, pg and loadstep benches select KLU in their own decks. It is not set for the whole configuration, because its operating points with gmin stepping failed on the trim decks, and because it breaks .noise.
+On the extracted core the chain bench had not finished after 20 minutes, against about 6 minutes on the schematic. The number of time points was the same, but the matrix factorization took 170 times longer, because the wiring capacitance couples many nets and the default solver fills the matrix in. KLU cuts that to about a sixth of the whole run, and the chain took about 17 minutes at tt. The chain now also starts the coil's EMF near its steady value for each rail target and runs 20 us instead of 30 us. At tt the rail had stayed within 3 mV of its target from the start, and at ss_cold and ff_hot the 20 us runs held it at 1.8016 and 3.2692 V, within the 50 mV that the bench requires. The chain, pg and loadstep benches select KLU in their own decks. It is not set for the whole configuration, because its operating points with gmin stepping failed on the trim decks, and because it breaks .noise.
 
 ### Time step at the power-good falling edge
 
