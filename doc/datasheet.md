@@ -66,58 +66,60 @@ When EN is tied to VRECT and the rail rises from zero, VOUT follows the rail and
 
 ## Characteristics
 
-Every figure in this section comes from the schematic, in the `signoff run signoff/jelvreg.toml` that
-`.ci/run` made on a clean clone of commit 68c969f. The last column names the testbench. The corners are
-tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and ff_hot (3.3 V,
-85 C, fast devices, best-case resistors and capacitors), with the exceptions given in the conditions.
+Every figure in this section comes from the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean
+clone of commit 50e1713. The regulator core is its extracted netlist in every testbench that contains it
+(all but rectifier, bridgestress and pgtrip), and the rectifier, bias and power-good are schematics. The last
+column names the testbench. The corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case
+resistors and capacitors) and ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors), with
+the exceptions given in the conditions.
 
 ### Rectifier
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
 |---|---|---|---|---|---|---|
-| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.3% | 86.5% | 73.5% | 65% min | rectifier |
-| Coil differential peak | same | 3.43 V | 3.43 V | 3.44 V | | rectifier |
-| Largest pMOS gate voltage | same | 2.83 V | 2.86 V | 2.80 V | 3.3 V max | rectifier |
-| Largest pMOS gate voltage | rail held at 3.25 V, 3 mA | 3.17 V | 3.19 V | 3.14 V | 3.3 V max | bridgestress |
-| Largest pMOS gate voltage | full-amplitude carrier start on a 3.0 V rail | 3.82 V | 3.89 V | 3.74 V | 3.3 V max, not met | rectifier |
-| Rail current, carrier off | EN low, 85 C, 3.3 V | 0.011 uA | 0.011 uA | 0.016 uA | | offstate |
+| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.1% | 86.7% | 72.0% | 65% min | rectifier |
+| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.81 V | 2.88 V | 2.78 V | 3.3 V max | rectifier |
+| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.147 V | 3.244 V | 3.114 V | 3.3 V max | bridgestress |
 
 ### Regulator
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
 |---|---|---|---|---|---|---|
-| Output error from the carrier | code 0, 1 mA, rail at the corner supply (2.85 V at ff_hot) | 1.04 mV | 0.86 mV | 0.57 mV | 12 mV max | chain |
-| Output ripple at 13.56 MHz | same | 0.006 mV | 0.008 mV | 0.008 mV | 5 mV max | chain |
-| Untrimmed error | code 0, 27 C, 2.4 V, 1 mA, 40 samples, mean and largest | 0.36%, 1.07% | 0.36%, 1.03% | 0.36%, 1.09% | | trim |
-| Error after trim | 40 samples, 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.29% | 0.56% | 0.26% | 1% max | trim |
-| Codes chosen | 40 samples | -5 to +5 | -5 to +5 | -5 to +4 | | trim |
-| Line regulation | 2.4 V to 1.8 V at 3 mA | | 0.005% | | 1% max | dropout |
-| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 64.4 deg | 69.7 deg | 57.2 deg | 45 deg min | loop |
-| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 59.0 deg | 58.8 deg | 54.9 deg | 45 deg min | loop |
-| Crossover | FB break, 0 to 3 mA | 136 to 160 kHz | 115 to 132 kHz | 155 to 196 kHz | | loop |
-| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 5.47 us | 7.09 us | 5.64 us | 10 us max | wakeup |
-| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.220 V | 1.221 V | 1.235 V | 1.32 V max | startup |
+| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.02 mV | 0.91 mV | 0.55 mV | 12 mV max | chain |
+| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.007 mV | 5 mV max | chain |
+| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.188% | 0.286% | 1% max | trim |
+| Line regulation | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0052% | | 1% max | dropout |
+| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 68.8 deg | 73.4 deg | 61.9 deg | 45 deg min | loop |
+| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 54.4 deg | 56.5 deg | 50.5 deg | 45 deg min | loop |
+| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 6.24 us | 8.01 us | 3.29 us | 10 us max | wakeup |
+| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | not measured | 1.14 V min, not met | loadstep |
+| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | not measured | 1.26 V max, not met | loadstep |
+| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | not measured | | loadstep |
+| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.218 V | 1.219 V | 1.227 V | 1.32 V max | startup |
+| Settled VOUT error after start-up | same | 1.06 mV | 0.87 mV | 0.71 mV | 12 mV max | startup |
 | Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | startup |
-| Quiescent current | 2.4 V, no load, carrier off | 39.9 uA | | | 60 uA max | quiescent |
-| Off-state current | EN low, 85 C, 3.3 V | 0.014 uA | 0.012 uA | 0.024 uA | 1 uA max | offstate |
-
-The trim rows run the code search at 27 C, 2.4 V and 1 mA on each process corner and then hold the code.
+| Quiescent current | 2.4 V, no load, carrier off | 40.8 uA | | | 60 uA max | quiescent |
+| Off-state current | EN low, 85 C, 3.3 V | 0.689 uA | 0.573 uA | 0.903 uA | 1 uA max | offstate |
 
 ### Power-good
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
 |---|---|---|---|---|---|---|
-| Rising threshold at VOUT | slow ramp, codes -16, 0, +15 | 1.1764 V | 1.1758 V | 1.1775 V | 1.14 to 1.188 V | pg |
-| Falling threshold at VOUT | same | 1.1648 V | 1.1640 V | 1.1659 V | 1.14 to 1.188 V | pg |
-| Falling edge, rail decay | carrier stopped, no load | 1.1650 V | 1.1644 V | 1.1653 V | 1.14 to 1.188 V | pg |
-| Falling edge, rail decay | carrier stopped, 3 mA | 1.1594 V | 1.1568 V | 1.1601 V | 1.14 V min | pg |
+| Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1721 to 1.1764 V | 1.1710 to 1.1756 V | 1.1728 to 1.1782 V | 1.14 to 1.188 V | pg |
+| Falling edge, rail decay at 3 mA | carrier stopped | 1.1651 V | 1.1628 V | 1.1660 V | 1.14 V min | pg |
+| Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1836 V | 1.1638 to 1.1822 V | 1.1649 to 1.1861 V | 1.14 to 1.188 V | pgtrip |
+| Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | pgtrip |
+| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | not measured | 0.84 V min, not met | loadstep |
 
-The thresholds move by less than 0.2 mV over the trim codes, because the comparator has its own divider.
+The thresholds move by less than 0.2 mV over the trim codes, because the comparator has its own divider. At
+ff_hot the loadstep testbench's start from a powered-down state has not settled by its first step (VOUT is
+1.302 V at 49 us), so it prints no figure there. A start from an operating point gave 1.1315 V and 1.2799 V
+at ff_hot, with PG dropping.
 
 ![Coil voltage, rail and core rail in steady state at tt](chain_tt.png)
 
-The plot shows the chain testbench at tt from the same run. `make plots` draws it with
-benches/plot_chain.py from the last `make sim`.
+The plot shows the chain testbench at tt from the same run, drawn by benches/plot_chain.py from its
+waveforms (`make plots` draws it from the last `make sim`).
 
 ### Notes on the simulations
 
@@ -148,11 +150,15 @@ doc/crossings.md lists each block's shortest testbench at slow devices with 0 C 
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
 worst-case passives at 0 C and 3.3 V. Three cases miss there. The phase margin with the loop broken at GATE
 falls to 38 deg at 0 C and 3.3 V, PG does not rise within the short bench's ramp at fast devices, 0 C and
-3.3 V, and the load steps miss as they do at the sign-off corners.
+3.3 V, and the load steps miss as they do at the sign-off corners. The crossings were run on commit 1dd870a, whose circuits and
+drawn core are those of this edition. The pg and loadstep testbenches have since changed only how they start
+and which solver they use.
 
 ## Open items
 
-The following are not built yet and stand in signoff/pending: the error model and its agreement row, the
-production trim script, the layout of the regulator core with its DRC, LVS and extracted simulations, the
-circuit fault that moves a model figure and the layout fault. The bridge pMOS gates exceed 3.3 V for about
-2 us at a full-amplitude carrier start, which is also listed there.
+signoff/pending lists what is not met or not built yet. The error model, the production trim script and the
+circuit fault that moves a model figure are not built yet, so the model's agreement row is open. The
+regulator does not hold VOUT within 1.14 to 1.26 V, or PG asserted, through a 0 to 3 mA step with 1 us
+edges (see Load steps above). At the crossings, the phase margin with the loop broken at GATE falls below
+45 deg at 0 C and 3.3 V, and the short power-good testbench finds no rising edge within its ramp at fast
+devices, 0 C and 3.3 V.
