@@ -28,7 +28,7 @@ pins read while VOUT is still rising. Each step up raises VOUT by about 0.2%, an
 ### Load steps
 
 The regulator follows slow load changes over the whole 0 to 3 mA range, but not a step of the whole range
-in 1 us. Such a step takes VOUT down by about 70 to 80 mV and its release up by about 80 mV, and PG
+in 1 us. Such a step takes VOUT down by about 70 to 80 mV and its release up by about 75 to 85 mV, and PG
 deasserts during the dip. The amplifier corrects the error through its compensation capacitor only, so a
 faster step gives a larger excursion. If your load can step by more than about 1 mA within a few
 microseconds, spread the step over time, and do not treat a short PG deassertion during such a step as a
