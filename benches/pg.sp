@@ -112,13 +112,20 @@ foreach case lowest nominal highest
     if time_rise > 0
       meas tran threshold find v(vout_$case) at=time_rise
       echo "threshold_v = $&threshold"
+    else
+      echo "pg: no rising edge in case $case"
+      echo "threshold_v = 0"
     end
     if time_fall > 0
       meas tran threshold find v(vout_$case) at=time_fall
       echo "threshold_v = $&threshold"
+    else
+      echo "pg: no falling edge in case $case"
+      echo "threshold_v = 0"
     end
   else
     echo "pg: the bias is not running in case $case"
+    echo "threshold_v = 0"
   end
 end
 
@@ -141,13 +148,20 @@ let time_unloaded = 0
 let time_loaded = 0
 meas tran time_unloaded when v(pg_unloaded)=0.6 fall=1 from=60u
 meas tran time_loaded when v(pg_loaded)=0.6 fall=1 from=60u
+* A missing edge prints a failing figure, so no case is dropped from the row.
 if time_unloaded > 0
   meas tran threshold find v(vout_unloaded) at=time_unloaded
   echo "threshold_v = $&threshold"
+else
+  echo "pg: no falling edge in the unloaded decay"
+  echo "threshold_v = 0"
 end
 if time_loaded > 0
   meas tran decay_fall find v(vout_loaded) at=time_loaded
   echo "decay_fall_3ma_v = $&decay_fall"
+else
+  echo "pg: no falling edge in the decay at 3 mA"
+  echo "decay_fall_3ma_v = 0"
 end
 .endc
 .end

@@ -150,7 +150,8 @@ doc/crossings.md lists each block's shortest testbench at slow devices with 0 C 
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
 worst-case passives at 0 C and 3.3 V. Three cases miss there. The phase margin with the loop broken at GATE
 falls to 38 deg at 0 C and 3.3 V, PG does not rise within the short bench's ramp at fast devices, 0 C and
-3.3 V, and the load steps miss as they do at the sign-off corners. The crossings were run on commit 1dd870a, whose circuits and
+3.3 V, and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step meets
+1.14 V at the two 3.3 V crossings. The crossings were run on commit 1dd870a, whose circuits and
 drawn core are those of this edition. The pg and loadstep testbenches have since changed only how they start
 and which solver they use.
 
