@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid layout layout-plot sim plots test unit pending signoff rectifier-precharge crossings clean
+.PHONY: all deps gmid layout layout-plot sim plots test unit pending signoff rectifier-precharge crossings step-table model-records curves-small-signal curves-transient clean
 
 all: test
 
@@ -35,6 +35,21 @@ plots: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/plot_chain.py
 
+# write the production step table from the drawn ladder at tt
+step-table: deps layout
+	-signoff sim signoff/jelvreg.toml steps --corner tt
+	cp build/signoff/jelvreg.sim.steps/spec/steps/tt/step_table.csv model/step_table.csv
+
+# run the model at every corner and write its code table, figures, trim yield and plots
+model-records: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m model.records
+	$(PYTHON) -m model.plot_records
+
+# draw the loop-gain, supply-rejection and regulation curves of the extracted core
+curves-small-signal: deps layout
+	$(PYTHON) benches/curves_small_signal.py
+
 # check the rectifier's efficiency from two pre-charges
 rectifier-precharge: deps
 	$(PYTHON) benches/rectifier_precharge.py
@@ -44,7 +59,7 @@ crossings: deps layout
 	$(PYTHON) benches/crossings.py doc/crossings.md
 
 unit: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v -s tests
 
 pending:
 	@echo "signoff/pending:"

@@ -1,98 +1,28 @@
 #!/usr/bin/env python3
-"""Trim search and hold across supply, temperature and load."""
+"""Production trim and hold across supply, temperature and load."""
 
-import math
 import os
-import resource
 import subprocess
 import sys
 
-TARGET_V = 1.200
-TRIM_TEMP = 27
-TRIM_RAIL = 2.4
-TRIM_LOAD = 1e-3
-# Output error moves monotonically with rail and load, so the hold keeps the ends
-# and the trim point of each range.
-RAILS = (1.8, 2.4, 3.3)
-LOADS = (0.0, 1e-3, 3e-3)
-SWEEP_POINTS = len(RAILS) * len(LOADS)
-TEMPS = (0, 27, 85)
-CODES = range(-16, 16)
-ENDS = (0, -16, 15)
-MIN_BIAS_A = 0.2e-6
-REPEAT_TOLERANCE_V = 1e-6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
-# Every run starts powered down and steps through plateaus in time, because
-# an operating point of the extracted core can fail even with gmin stepping.
-RISE_S = 5e-6
-RISE_RETRIES_S = (8e-6, 13e-6)
-LOAD_DELAY_S = 40e-6
-START_S = 80e-6
-PLATEAU_S = 25e-6
-EDGE_S = 2e-6
-MAX_STEP_S = 1e-6
-SETTLE_WINDOW_S = 5e-6
-SETTLE_V = 20e-6
+from model.plateaus import (  # noqa: E402
+    SWEEP_POINTS,
+    TEMPS,
+    TRIM_LOAD,
+    TRIM_RAIL,
+    TRIM_TEMP,
+    BenchError,
+    describe,
+    run_plateaus,
+    sweep_point,
+    trim_step,
+)
+from model.trim import TARGET_V  # noqa: E402
 
-
-class BenchError(Exception):
-    pass
-
-
-class TransientStopped(BenchError):
-    pass
-
-
-def sweep_point(step):
-    """Rail and load at a step of the sweep, which runs the rail up and down in turn at each load."""
-    if not 0 <= step < SWEEP_POINTS:
-        raise BenchError(f"sweep step {step} is outside 0..{SWEEP_POINTS - 1}")
-    load_index, position = divmod(step, len(RAILS))
-    if load_index % 2:
-        position = len(RAILS) - 1 - position
-    return RAILS[position], LOADS[load_index]
-
-
-def trim_step():
-    """Sweep step of the trim point."""
-    for step in range(SWEEP_POINTS):
-        rail, load = sweep_point(step)
-        if abs(rail - TRIM_RAIL) < 1e-9 and abs(load - TRIM_LOAD) < 1e-12:
-            return step
-    raise BenchError("the trim point is not on the sweep grid")
-
-
-def code_bits(code):
-    """Five TRIM pin levels (TRIM4 first) of a two's complement code."""
-    if code not in CODES:
-        raise BenchError(f"code {code} is outside -16..15")
-    value = code & 0x1F
-    return [(value >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-
-
-def estimate_code(table, target=TARGET_V):
-    """Code that the measured range ends put nearest the target."""
-    low, middle, high = (table[code] for code in (-16, 0, 15))
-    if target >= middle:
-        slope = (high - middle) / 15
-    else:
-        slope = (middle - low) / 16
-    if slope <= 0:
-        raise BenchError(f"the output does not rise with the code ({low:.5f}, {middle:.5f}, {high:.5f} V)")
-    estimate = round((target - middle) / slope)
-    return int(min(max(estimate, CODES[0]), CODES[-1]))
-
-
-def pick_code(table, target=TARGET_V):
-    """Code whose output lies nearest the target; a tie goes to the lower code."""
-    if not table:
-        raise BenchError("empty trim table")
-    best = None
-    for code, vout in sorted(table.items()):
-        error = abs(vout - target)
-        if best is None or error < best[1]:
-            best = (code, error)
-    return best[0]
+TRIM_SCRIPT = os.path.join(ROOT, "model", "trim.py")
 
 
 def worst_point(points, target=TARGET_V):
@@ -113,166 +43,23 @@ def worst_error_pct(values, target=TARGET_V):
     return max(abs(v - target) for v in values) / target * 100.0
 
 
-def plateau_ends(count):
-    """End time of each plateau; the first one also holds the start-up."""
-    return [START_S + index * PLATEAU_S for index in range(count)]
-
-
-def pwl(values, initial, first_edge, first_rise):
-    """PWL source that holds one value a plateau, with a breakpoint at every plateau end."""
-    ends = plateau_ends(len(values))
-    corners = [(0.0, initial)]
-    if first_edge > 0:
-        corners.append((first_edge, initial))
-    corners.append((first_edge + first_rise, values[0]))
-    corners.append((ends[0], values[0]))
-    for index in range(1, len(values)):
-        corners.append((ends[index - 1] + EDGE_S, values[index]))
-        corners.append((ends[index], values[index]))
-    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
-
-
-def circuit(header, netlist, plateaus, rise=RISE_S):
-    """Bench deck for plateaus of (code, rail, load), from a powered-down start."""
-    rails = [rail for _, rail, _ in plateaus]
-    loads = [load for _, _, load in plateaus]
-    lines = ["* trim bench", f".include {header}", f".include {netlist}", ""]
-    lines += [
-        f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, rise)}",
-        "rrail rail_source VRECT 1",
-        "ren VRECT EN 10k",
-        "vref vref_source 0 {vref}",
-        "rref vref_source VREF 1k",
-        "vibias IBAMP_BIAS IBAMP 0",
-        "xbias VRECT EN IBAMP_BIAS IBPG BIASOK 0 bias",
-        "ripg VRECT IBPG 1meg",
-        "xcore VRECT VOUT FB FB GATE GATE VREF EN IBAMP T4 T3 T2 T1 T0 0 regulator_core",
-        "cload VOUT 0 1n",
-        f"iload VOUT 0 {pwl(loads, 0.0, LOAD_DELAY_S, EDGE_S)}",
-    ]
-
-    # drive each trim pin to VOUT or ground
-    levels = list(zip(*(code_bits(code) for code, _, _ in plateaus)))
-    for bit, pin_levels in zip((4, 3, 2, 1, 0), levels):
-        lines.append(f"vlevel{bit} LEVEL{bit} 0 {pwl(pin_levels, pin_levels[0], 0.0, EDGE_S)}")
-        lines.append(f"btrim{bit} T{bit} 0 v = v(VOUT) * v(LEVEL{bit})")
-    return lines
-
-
-def transient(name, temp, count):
-    stop = plateau_ends(count)[-1]
-    return [
-        f"option temp={temp}",
-        f"tran {EDGE_S / 10:g} {stop:.9g} 0 {MAX_STEP_S:g} uic",
-        f"wrdata {name}.dat v(VOUT) i(vibias)",
-    ]
-
-
-def read_table(text, name):
-    """Time, VOUT and bias current rows of a wrdata file."""
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] == "time":
-            continue
-        try:
-            row = tuple(float(field) for field in fields)
-        except ValueError:
-            raise BenchError(f"garbled line in {name}: {line.strip()}")
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise BenchError(f"garbled line in {name}: {line.strip()}")
-        rows.append(row)
-    if not rows:
-        raise BenchError(f"{name} holds no waveform")
-    return rows
-
-
-def plateau_values(rows, ends):
-    """VOUT at the end of each plateau, checked for settling and a running bias."""
-    if rows[-1][0] < ends[-1] * (1 - 1e-9):
-        raise TransientStopped(f"the transient stopped at {rows[-1][0]:.4g} s of {ends[-1]:.4g} s")
-    values = []
-    for index, end in enumerate(ends):
-        window = [row for row in rows if end - SETTLE_WINDOW_S <= row[0] <= end * (1 + 1e-12)]
-        if len(window) < 2 or abs(window[-1][0] - end) > 1e-12:
-            raise BenchError(f"no time point at the end of plateau {index}")
-        vouts = [row[1] for row in window]
-        drift = max(vouts) - min(vouts)
-        if drift > SETTLE_V:
-            raise BenchError(f"plateau {index} has not settled ({drift * 1e6:.1f} uV in its last {SETTLE_WINDOW_S * 1e6:g} us)")
-        ibias = window[-1][2]
-        if abs(ibias) < MIN_BIAS_A:
-            raise BenchError(f"bias not running at plateau {index} ({ibias:.3g} A)")
-        values.append(window[-1][1])
-    return values
-
-
-def run_deck(lines, work, name):
-    path = os.path.join(work, f"{name}.sp")
+def production_trim(work, name, arguments, vout):
+    """Output lines and exit status of the production trim script on one measurement."""
+    path = os.path.join(work, f"{name}.txt")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n.endc\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    with open(os.path.join(work, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    return seconds
+        handle.write(f"# VOUT in volts at {TRIM_TEMP} C, {TRIM_RAIL} V, {TRIM_LOAD * 1e3:g} mA\n{vout:.9f}\n")
+    result = subprocess.run([sys.executable, TRIM_SCRIPT, *arguments, path], capture_output=True, text=True)
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"  trim.py {arguments[0]}: {line}", flush=True)
+    return result.stdout.splitlines(), result.returncode
 
 
-def run_plateaus(header, netlist, work, name, plateaus, temps):
-    """VOUT at each plateau end at each temperature, each from its own powered-down start."""
-    ends = plateau_ends(len(plateaus))
-    values = {}
-    seconds = 0.0
-    pending = list(temps)
-
-    # Rerun a temperature whose start-up stopped with a collapsed time step on a
-    # slower rail ramp, because such a stop depends on the ramp and not on the core.
-    for attempt, rise in enumerate((RISE_S,) + RISE_RETRIES_S):
-        control = [".control", "save VOUT vibias#branch", "set wr_singlescale", "set wr_vecnames"]
-        for temp in pending:
-            control += transient(f"{name}_t{temp}", temp, len(plateaus))
-            path = os.path.join(work, f"{name}_t{temp}.dat")
-            if os.path.exists(path):
-                os.remove(path)
-        deck = name if attempt == 0 else f"{name}_retry{attempt}"
-        seconds += run_deck(circuit(header, netlist, plateaus, rise) + control, work, deck)
-        stopped = []
-        for temp in pending:
-            path = os.path.join(work, f"{name}_t{temp}.dat")
-            if not os.path.exists(path):
-                raise BenchError(f"ngspice wrote no {name}_t{temp}.dat, see {deck}.log")
-            with open(path) as handle:
-                rows = read_table(handle.read(), f"{name}_t{temp}.dat")
-            try:
-                values[temp] = plateau_values(rows, ends)
-            except TransientStopped as error:
-                print(f"{name} at {temp} C: {error} with a {rise * 1e6:g} us rail ramp", flush=True)
-                stopped.append(temp)
-            except BenchError as error:
-                raise BenchError(f"{name} at {temp} C: {error}")
-        pending = stopped
-        if not pending:
-            return values, seconds
-    raise BenchError(f"{name} at {', '.join(f'{temp} C' for temp in pending)}: the transient stopped on every rail ramp")
-
-
-def describe(label):
-    """Temperature, rail and load of a sweep label such as t85_13."""
-    temp, index = label[1:].split("_")
-    rail, load = sweep_point(int(index))
-    return f"{temp} C, {rail:.1f} V, {load * 1e3:g} mA"
-
-
-def measure_codes(header, netlist, work, name, codes):
-    plateaus = [(code, TRIM_RAIL, TRIM_LOAD) for code in codes]
-    values, seconds = run_plateaus(header, netlist, work, name, plateaus, [TRIM_TEMP])
-    table = dict(zip(codes, values[TRIM_TEMP]))
-    listing = ", ".join(f"{code}: {vout:.6f} V" for code, vout in table.items())
-    print(f"{name}: {listing} ({seconds:.1f} s CPU)", flush=True)
-    return table
+def field(lines, key):
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if name == key:
+            return value
+    raise BenchError(f"the production trim script printed no '{key} = '")
 
 
 def main():
@@ -282,28 +69,32 @@ def main():
     if not (header and netlist and work):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
 
-    # measure the range ends at the trim point
-    print(f"trim search at {TRIM_TEMP} C, {TRIM_RAIL} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
-    table = measure_codes(header, netlist, work, "ends", ENDS)
-    print(f"untrimmed_error_pct = {abs(table[0] - TARGET_V) / TARGET_V * 100:.4f}")
+    # measure the output at code 0 at the trim point
+    print(f"measuring code 0 at {TRIM_TEMP} C, {TRIM_RAIL} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
+    values, seconds = run_plateaus(header, netlist, work, "code0", [(0, TRIM_RAIL, TRIM_LOAD)], [TRIM_TEMP])
+    untrimmed = values[TRIM_TEMP][0]
+    print(f"code0: {untrimmed:.6f} V ({seconds:.1f} s CPU)", flush=True)
+    print(f"untrimmed_error_pct = {abs(untrimmed - TARGET_V) / TARGET_V * 100:.4f}")
 
-    # measure around the estimate and pick
-    estimate = estimate_code(table)
-    near = [code for code in (estimate - 1, estimate, estimate + 1) if code in CODES and code not in table]
-    if near:
-        table.update(measure_codes(header, netlist, work, "near", near))
-    code = pick_code(table)
+    # pick the code as the tester does
+    lines, status = production_trim(work, "code0", ["pick"], untrimmed)
+    if status != 0:
+        raise BenchError(f"the production trim script failed on code 0 (exit {status})")
+    code = int(field(lines, "code"))
     print(f"trim_code = {code}", flush=True)
 
     # hold the code over rail, load and temperature
     plateaus = [(code, *sweep_point(step)) for step in range(SWEEP_POINTS)]
     print(f"holding code {code} over {SWEEP_POINTS} points at {', '.join(f'{temp} C' for temp in TEMPS)}", flush=True)
     values, seconds = run_plateaus(header, netlist, work, "sweep", plateaus, TEMPS)
-    repeat = values[TRIM_TEMP][trim_step()]
-    if abs(repeat - table[code]) > REPEAT_TOLERANCE_V:
-        raise BenchError(
-            f"the sweep run did not repeat the search run's mismatch sample ({repeat:.6f} V against {table[code]:.6f} V)"
-        )
+
+    # verify at the trim point as the tester does
+    verified = values[TRIM_TEMP][trim_step()]
+    lines, status = production_trim(work, "verify", ["verify", str(code)], verified)
+    if status not in (0, 1):
+        raise BenchError(f"the production trim script failed on the verification (exit {status})")
+    print(f"verify_pass = {1 if status == 0 else 0}")
+
     points = [(f"t{temp}_{step}", values[temp][step]) for temp in TEMPS for step in range(SWEEP_POINTS)]
     worst = worst_point(points)
     print(f"sweep: {seconds:.1f} s CPU, worst point {describe(worst[0])}, {worst[1]:.6f} V", flush=True)
