@@ -247,6 +247,28 @@ On the extracted core the chain bench had not finished after 20 minutes, against
 
 At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail node at the instant PG fell, where the hysteresis switch makes the comparator regenerative, so the row had no falling edge. A 10 ohm resistor across the 0.5 nH ESL of the storage model cured it. It damps the ESL only above about 3 GHz and leaves the model unchanged at the carrier and below. A maximum step of 0.5 us instead of 2 us also cured it, at about twice the CPU time, and both gave the same falling edge (1.1644 V).
 
+## Error model and production trim
+
+### Production trim from one measurement
+
+The trim bench used to search the codes (both range ends, then the codes around the estimate), which a tester cannot afford and which left the production method untested. model/trim.py now measures VOUT once at code 0 (27 C, 2.4 V, 1 mA), predicts every code's output with the step table in model/step_table.csv, picks the nearest, and accepts the part if the output measured at that code lies within half the local step plus 0.6 mV of 1.20 V. The 0.6 mV is the step-table share of the trimmed-output budget. The trim bench calls the script on its own measurements, so the trimmed_output row tests the production method, and a project row (trim_verified) requires every sample to pass the verification. Before the change, the logs of the 120 trim samples of the clean-clone run of commit 50e1713 were read again with the table: the table's code was one that the old search had measured in every sample, and its output lay within 1.33 mV of 1.20 V against a window of 1.85 to 1.90 mV. The new bench takes two transients a sample instead of three.
+
+### Step table
+
+The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.477 mV at the output and at ff_hot by 0.314 mV (`signoff sim` runs of the steps bench), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current.
+
+### Poly resistor noise
+
+In .noise at tt and 27 C, an rppd unit (2 um by 8.5 um, 1133 ohm) reads 4.49 nV/rtHz against 4.33 nV/rtHz from 4kTR, and an rhigh resistor (2 um by 10 um, 7163 ohm) 11.19 against 10.90 nV/rtHz, flat from 1 to 10 kHz. Both therefore make thermal noise, 3 to 4% above 4kTR, and no flicker noise. The model bench repeats this check at each corner and fails if either is more than 5% away.
+
+### Output noise
+
+The .noise estimate at code 0 and 1 mA is 590 to 620 nV/rtHz at 10 kHz and 203 to 209 uV rms from 10 Hz to 100 kHz over the three corners (model bench). The flicker corner lies above 10 kHz. The contributions were not broken down by device. A quieter amplifier would need larger input and mirror devices and more current, which the quiescent and load-step rows leave no room for, and the specification sets no noise limit.
+
+### Ladder sweep at ff_hot
+
+The ladder alone is a DC sweep of the code with the amplifier disabled, the pass device off and VOUT forced. At ff_hot the sweep of three temperatures takes 93 s of CPU time against 15 s at tt. The cause was not examined. The steps bench sweeps at 27 C only.
+
 ## Layout of the regulator core
 
 The regulator core is drawn by layout/regulator_core.py, which takes the kit's KLayout PCells for the devices and places them with gdstk. `make layout` writes build/gds/regulator_core.gds, `make layout-plot` redraws doc/regulator_core_layout.png, and `signoff run signoff/regulator_core.toml --only drc,lvs` checks the block in about 20 seconds. The core is laid out in four rows with a routing channel above each row and one below the last:
