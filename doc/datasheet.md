@@ -2,50 +2,32 @@
 
 jelvreg takes the 13.56 MHz carrier of an implant's secondary coil and delivers a trimmed 1.20 V core rail
 with power-good. It is built for a duty-cycled stimulator, where the rail between bursts is carried by an
-off-chip 100 nF storage capacitor. The regulator core (error amplifier, pass device, trim ladder and
-compensation capacitor) is drawn, and every figure of the macro is simulated with its extracted netlist. The
-rectifier, bias and power-good are schematics with estimated wire loads.
+off-chip 100 nF storage capacitor. A threshold-cancelled bridge charges that capacitor to a rail (VRECT)
+that is left free between 1.8 and 3.3 V, and a low-dropout regulator with a 5-bit trim makes VOUT from it.
+The regulator core (error amplifier, pass device, trim ladder and compensation capacitor) is drawn, and every
+figure that involves it is simulated with its extracted netlist. The rectifier, bias and power-good are
+schematics with estimated wire loads.
 
-## Operation
-
-The coil drives AC1 and AC2. The bridge rectifier charges VRECT, and the reader's power control holds the
-carrier so that VRECT stays at its target between 1.8 and 3.3 V. The bridge nMOS gates share one node held
-one threshold above VSS by a replica, so their drop is small, and the replica is fed only while the carrier
-runs. The bridge pMOS gates follow the opposite AC node through coupling capacitors and are clamped below
-VRECT, so no gate sees the coil's full differential peak.
-
-With EN high the bias starts, the error amplifier regulates the ladder tap to VREF and VOUT settles at
-1.20 V for the code on TRIM4 to TRIM0. PG rises once VOUT passes its threshold. With EN low the bias and
-amplifier draw no current, the pass device is turned off, VOUT falls through the ladder and PG is low. The
-rectifier charges VRECT whether EN is high or low.
-
-### Trim
-
-The trim code is two's complement. All-low pins select code 0, the nominal ladder ratio, which is what the
-pins read while VOUT is still rising. Each step up raises VOUT by about 0.2%, and the range is about
--3.1% to +3.4% of the nominal output. The production code is chosen at 27 C, 2.4 V and 1 mA and then held.
-
-### Load steps
-
-The regulator follows slow load changes over the whole 0 to 3 mA range, but not a step of the whole range
-in 1 us. Such a step takes VOUT down by about 70 to 80 mV and its release up by about 75 to 85 mV, and PG
-deasserts during the dip. The amplifier corrects the error through its compensation capacitor only, so a
-faster step gives a larger excursion. If your load can step by more than about 1 mA within a few
-microseconds, spread the step over time, and do not treat a short PG deassertion during such a step as a
-brown-out. Output capacitors other than 1 nF are not characterised.
-
-### Special cases
-
-When the carrier stops, VRECT decays through the macro's own current. The bridge then leaks like plain MOS
-diodes. As VOUT falls, PG falls before VOUT leaves 1.14 V, also at a 3 mA load.
-
-When EN is tied to VRECT and the rail rises from zero, VOUT follows the rail and then settles at 1.20 V.
+```
+ AC1 ──┬────────────┐                        VRECT (100 nF off chip)
+       │ rectifier  ├─────────┬──────────────────┬───────────────┐
+ AC2 ──┴────────────┘         │                  │               │
+                         ┌────┴────┐  IBAMP ┌────┴─────┐  GATE ┌─┴────────┐
+ EN ────────────────────►│  bias   ├───────►│  error   ├──────►│   pass   ├──┬── VOUT 1.20 V
+                         └────┬────┘ VREF ─►│ amplifier│       │  device  │  │   0 to 3 mA, 1 nF
+                    IBPG,     │             └──┬────┬──┘       └──────────┘  │
+                    BIASOK    │             FB │    └── CC ── Cc ────────────┤
+                         ┌────┴─────┐          └── trim ladder ◄─────────────┤
+ PG ◄────────────────────┤  power   │               TRIM4..TRIM0             │
+                         │  good    │◄── own divider ◄───────────────────────┘
+                         └──────────┘
+```
 
 ## Ports
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| AC1, AC2 | input | differential carrier | Coil terminals. The coil sees the bridge and the tuning capacitor only |
+| AC1, AC2 | input | differential carrier | Coil terminals, with the tuning capacitor across them |
 | VRECT | supply | 1.8 to 3.3 V | Rectified rail, to the off-chip storage capacitor |
 | VOUT | output | 1.20 V | Core rail, 0 to 3 mA on 1 nF |
 | VREF | input | 0.600 V | Reference, draws no DC current |
@@ -64,73 +46,224 @@ When EN is tied to VRECT and the rail rises from zero, VOUT follows the rail and
 | Load | 0 to 3 mA on 1 nF |
 | Reference | 0.600 V through 1 kohm |
 
-## Characteristics
+## Operation
 
-Every figure in this section comes from the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean
-clone of commit 50e1713. The regulator core is its extracted netlist in every testbench that contains it
-(all but rectifier, bridgestress and pgtrip), and the rectifier, bias and power-good are schematics. The last
-column names the testbench. The corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case
-resistors and capacitors) and ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors), with
-the exceptions given in the conditions.
+### Power-up from the carrier
 
-### Rectifier
+The coil drives AC1 and AC2, and the bridge charges VRECT. The bridge nMOS gates share one node held one
+threshold above VSS by a replica, so their drop is small, and the replica is fed only while the carrier runs.
+The bridge pMOS gates follow the opposite AC node through coupling capacitors and are clamped below VRECT, so
+no gate sees the coil's full differential peak, also when the carrier restarts on a charged rail. Your reader's
+power control must hold the carrier so that VRECT stays at its target between 1.8 and 3.3 V. The storage
+capacitor carries the rail between bursts.
 
-| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
-|---|---|---|---|---|---|---|
-| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.1% | 86.7% | 72.0% | 65% min | rectifier |
-| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.81 V | 2.88 V | 2.78 V | 3.3 V max | rectifier |
-| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.147 V | 3.244 V | 3.114 V | 3.3 V max | bridgestress |
+### Enable
 
-### Regulator
+With EN high the bias starts, the error amplifier regulates the ladder tap FB to VREF, and VOUT settles at
+1.20 V for the code on TRIM4 to TRIM0 within 10 us at 3 mA. With EN low the bias and amplifier draw no
+current, the pass device is turned off, VOUT falls through the ladder and PG is low. The rectifier charges
+VRECT whether EN is high or low. You can tie EN to VRECT, and VOUT then follows the rail up and settles at
+1.20 V without exceeding 1.32 V.
 
-| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
-|---|---|---|---|---|---|---|
-| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.02 mV | 0.91 mV | 0.55 mV | 12 mV max | chain |
-| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.007 mV | 5 mV max | chain |
-| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.188% | 0.286% | 1% max | trim |
-| Line regulation | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0052% | | 1% max | dropout |
-| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 68.8 deg | 73.4 deg | 61.9 deg | 45 deg min | loop |
-| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 54.4 deg | 56.5 deg | 50.5 deg | 45 deg min | loop |
-| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 6.24 us | 8.01 us | 3.29 us | 10 us max | wakeup |
-| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | not measured | 1.14 V min, not met | loadstep |
-| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | not measured | 1.26 V max, not met | loadstep |
-| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | not measured | | loadstep |
-| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.218 V | 1.219 V | 1.227 V | 1.32 V max | startup |
-| Settled VOUT error after start-up | same | 1.06 mV | 0.87 mV | 0.71 mV | 12 mV max | startup |
-| Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | startup |
-| Quiescent current | 2.4 V, no load, carrier off | 40.8 uA | | | 60 uA max | quiescent |
-| Off-state current | EN low, 85 C, 3.3 V | 0.689 uA | 0.573 uA | 0.903 uA | 1 uA max | offstate |
+### Trim
+
+The trim code is two's complement from -16 to +15. All-low pins select code 0, which is also what the pins
+read while VOUT is still rising, so you should drive them from VOUT-referred logic or fuses that read low
+until they are loaded. Each step raises VOUT by 0.17 to 0.24% (2.09 to 2.91 mV at 1.20 V), and the range is
+-3.1% to +3.4% of the output at code 0.
+
+The production trim uses one measurement and one check, with the script model/trim.py:
+
+1. Set code 0 and measure VOUT at 27 C, with VRECT at 2.4 V and a 1 mA load. Write the value in volts to a
+   file, one number per file (lines that begin with '#' are ignored), or pass it on standard input.
+2. Run `python3 model/trim.py pick FILE`. It predicts every code's output from the step table below and
+   prints the nearest code and its pin levels (TRIM4 first).
+3. Program that code, measure VOUT again under the same conditions and run
+   `python3 model/trim.py verify CODE FILE`. It exits 0 and prints `verify = pass` if the output lies within
+   half the local step plus 0.6 mV of 1.20 V, and exits 1 with `verify = reject` otherwise.
+
+The script exits 2 with an error, and prints no code, for a missing, empty, non-numeric or out-of-range
+measurement (outside 0.9 to 1.5 V), or for a code 0 output that no code can bring to 1.20 V. The step table
+is model/step_table.csv, the ratio of VOUT at each code to VOUT at code 0, taken from the ladder alone in the
+extracted core at tt and 27 C (`make step-table`):
+
+| Code | Ratio | Code | Ratio | Code | Ratio | Code | Ratio |
+|---|---|---|---|---|---|---|---|
+| -16 | 0.96886 | -8 | 0.98402 | 0 | 1.00000 | +8 | 1.01747 |
+| -15 | 0.97071 | -7 | 0.98601 | +1 | 1.00213 | +9 | 1.01976 |
+| -14 | 0.97257 | -6 | 0.98801 | +2 | 1.00427 | +10 | 1.02207 |
+| -13 | 0.97446 | -5 | 0.99002 | +3 | 1.00644 | +11 | 1.02440 |
+| -12 | 0.97634 | -4 | 0.99204 | +4 | 1.00861 | +12 | 1.02674 |
+| -11 | 0.97826 | -3 | 0.99410 | +5 | 1.01082 | +13 | 1.02911 |
+| -10 | 0.98019 | -2 | 0.99617 | +6 | 1.01304 | +14 | 1.03151 |
+| -9 | 0.98214 | -1 | 0.99826 | +7 | 1.01529 | +15 | 1.03394 |
 
 ### Power-good
 
-| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Testbench |
-|---|---|---|---|---|---|---|
-| Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1721 to 1.1764 V | 1.1710 to 1.1756 V | 1.1728 to 1.1782 V | 1.14 to 1.188 V | pg |
-| Falling edge, rail decay at 3 mA | carrier stopped | 1.1651 V | 1.1628 V | 1.1660 V | 1.14 V min | pg |
-| Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1836 V | 1.1638 to 1.1822 V | 1.1649 to 1.1861 V | 1.14 to 1.188 V | pgtrip |
-| Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | pgtrip |
-| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | not measured | 0.84 V min, not met | loadstep |
+PG is driven from VOUT and rises when VOUT passes about 1.176 V on its way up. It falls when VOUT drops to
+about 1.17 V, and always before VOUT leaves 1.14 V, also when the rail decays at 30 mV/us under a 3 mA load.
+PG has its own divider from VOUT, so its threshold does not move with the trim code. PG is held low while EN
+is low and whenever the bias reports a lost current.
 
-The thresholds move by less than 0.2 mV over the trim codes, because the comparator has its own divider. At
-ff_hot the loadstep testbench's start from a powered-down state has not settled by its first step (VOUT is
-1.302 V at 49 us), so it prints no figure there. A start from an operating point gave 1.1315 V and 1.2799 V
-at ff_hot, with PG dropping.
+### Carrier loss
+
+When the carrier stops, VRECT decays through the macro's own current and your load. The bridge then leaks
+like plain MOS diodes. As VRECT falls, the regulator drops out, and PG falls before VOUT leaves 1.14 V.
+
+### Load steps
+
+The regulator follows slow load changes over the whole 0 to 3 mA range, but not a step of the whole range
+in 1 us. Such a step takes VOUT down by 70 to 80 mV and its release up by 75 to 85 mV, and PG deasserts
+during the dip. The amplifier corrects the error through its compensation capacitor only, so a faster step
+gives a larger excursion. If your load can step by more than about 1 mA within a few microseconds, spread
+the step over time, and do not treat a short PG deassertion during such a step as a brown-out. Output
+capacitors other than 1 nF are not characterised.
+
+## Characteristics
+
+Figures come from three kinds of run, named in each table:
+
+- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 50e1713. The
+  corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and
+  ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors).
+- Model: the error model of model/ with its parameters from the model bench (`signoff sim
+  signoff/jelvreg.toml model`) at each corner, on the extracted core, and `make model-records`.
+- Curves: the `make curves-small-signal` and `make curves-transient` runs named under each plot, outside CI.
+
+The view is the extracted regulator core in every testbench that contains it (all but rectifier,
+bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
+
+### Accuracy and trim
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | model bench |
+| Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim |
+| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.188% | 0.286% | 1% max | CI, trim |
+| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.477 mV | 0.314 mV | 0.6 mV max | steps bench |
+| Model against transistors | at the trimmed code, 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C | 0.114 mV | 0.084 mV | 0.167 mV | 3 mV max | model bench |
+| Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model bench |
+| Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model bench |
+| Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model bench |
+| Line change | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0052% | | 1% max | CI, dropout |
+
+The untrimmed error of a part is set by mismatch. Its sigma is about 7.9 mV (0.66%), so 3 sigma (24 mV) lies
+well within the trim range of -37 to +41 mV. The model's output drift comes from the trim switches, whose
+resistance rises with temperature while the rppd ladder ratio does not move. The line and load regulation at
+the other temperatures and loads are in doc/curves/line_load.csv, from the curves run, and agree with the
+model within 0.002 mV/V and 0.002 mV/mA at 27 C.
+
+![VOUT by code](code_table.png)
+
+### Supply rejection and noise
+
+Supply rejection from VRECT to VOUT, code 0, with the 100 nF storage capacitor and its ESR and ESL, in dB
+(curves run, `signoff sim curves/small_signal.toml psrr` on commit 2c9c060):
+
+| Corner | Load | 100 Hz | 10 kHz | 1 MHz | 13.56 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| tt | 0 | 90.9 | 50.3 | 17.3 | 55.4 | 71.8 |
+| tt | 3 mA | 77.8 | 47.1 | 9.7 | 24.7 | 45.4 |
+| ss_cold | 0 | 88.3 | 47.6 | 16.6 | 55.3 | 71.5 |
+| ss_cold | 3 mA | 74.4 | 44.1 | 9.7 | 24.6 | 44.1 |
+| ff_hot | 0 | 87.7 | 51.7 | 20.1 | 58.8 | 72.3 |
+| ff_hot | 3 mA | 91.9 | 51.6 | 11.9 | 29.6 | 51.3 |
+
+The rejection is least near the loop's crossover, 7.6 dB at 422 kHz at ss_cold and 3 mA. Above 10 MHz it
+rests on the ideal 1 nF load capacitor, and a real capacitor's ESL will lower it. The reference's own
+rejection is not included.
+
+![Supply rejection](psrr.png)
+
+The output noise is an estimate from ngspice's .noise at code 0 and 1 mA (model bench). ngspice has no
+periodic noise analysis, so the noise folded by the carrier is not included, and neither is the reference's
+own noise.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Density at 10 kHz | 591 nV/rtHz | 597 nV/rtHz | 617 nV/rtHz |
+| 10 Hz to 100 kHz | 203 uV rms | 209 uV rms | 207 uV rms |
+| 10 Hz to 1 MHz | 493 uV rms | 479 uV rms | 531 uV rms |
+
+![Output noise](noise.png)
+
+### Regulator dynamics and currents
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 68.8 deg | 73.4 deg | 61.9 deg | 45 deg min | CI, loop |
+| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 54.4 deg | 56.5 deg | 50.5 deg | 45 deg min | CI, loop |
+| Crossover and margin at 0 mA | loop broken at FB, code 0 | 146 kHz, 70.2 deg | 122 kHz, 74.6 deg | 167 kHz, 63.5 deg | | curves |
+| Crossover and margin at 3 mA | same | 155 kHz, 87.5 deg | 126 kHz, 88.0 deg | 190 kHz, 87.2 deg | | curves |
+| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 6.24 us | 8.01 us | 3.29 us | 10 us max | CI, wakeup |
+| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | not measured | 1.14 V min, not met | CI, loadstep |
+| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | not measured | 1.26 V max, not met | CI, loadstep |
+| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | not measured | | CI, loadstep |
+| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.218 V | 1.219 V | 1.227 V | 1.32 V max | CI, startup |
+| Settled VOUT error after start-up | same | 1.06 mV | 0.87 mV | 0.71 mV | 12 mV max | CI, startup |
+| Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | CI, startup |
+| Quiescent current | 2.4 V, no load, carrier off | 40.8 uA | | | 60 uA max | CI, quiescent |
+| Off-state current | EN low, 85 C, 3.3 V | 0.689 uA | 0.573 uA | 0.903 uA | 1 uA max | CI, offstate |
+| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.02 mV | 0.91 mV | 0.55 mV | 12 mV max | CI, chain |
+| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.007 mV | 5 mV max | CI, chain |
+
+At ff_hot the loadstep testbench's start from a powered-down state has not settled by its first step (VOUT
+is 1.302 V at 49 us), so it prints no figure there. A start from an operating point gave 1.1315 V and
+1.2799 V at ff_hot, with PG dropping.
+
+![Loop gain and phase](loop_gain.png)
+
+![Line and load regulation](line_load.png)
+
+### Rectifier
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.1% | 86.7% | 72.0% | 65% min | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.81 V | 2.88 V | 2.78 V | 3.3 V max | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.147 V | 3.244 V | 3.114 V | 3.3 V max | CI, bridgestress |
+
+### Power-good
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1721 to 1.1764 V | 1.1710 to 1.1756 V | 1.1728 to 1.1782 V | 1.14 to 1.188 V | CI, pg |
+| Falling edge, rail decay at 3 mA | carrier stopped | 1.1651 V | 1.1628 V | 1.1660 V | 1.14 V min | CI, pg |
+| Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1836 V | 1.1638 to 1.1822 V | 1.1649 to 1.1861 V | 1.14 to 1.188 V | CI, pgtrip |
+| Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | CI, pgtrip |
+| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | not measured | 0.84 V min, not met | CI, loadstep |
 
 ![Coil voltage, rail and core rail in steady state at tt](chain_tt.png)
 
-The plot shows the chain testbench at tt from the same run, drawn by benches/plot_chain.py from its
-waveforms (`make plots` draws it from the last `make sim`).
+The plot shows the chain testbench at tt from the CI run, drawn by benches/plot_chain.py from its waveforms
+(`make plots` draws it from the last `make sim`).
 
 ### Notes on the simulations
 
 The pg and loadstep testbenches start powered down from a state that they set (uic, with the storage
 capacitors charged), because their operating points otherwise need ngspice's transient fallback at ss_cold.
-The trim testbench reaches every point through plateaus of a transient for the same reason. The chain, pg and
-loadstep testbenches select the KLU solver, which factors the extracted core's matrix many times faster.
-The extracted netlist carries a shunt of 1 pS from every node to ground (gshunt), at most 3.3 pA a node,
-without which its operating points fail. The kit's MOS models drop their own estimate of overlap and fringe
-capacitance in the extracted netlist (pre_layout=0), and the extraction does not replace all of it, so the
-pass gate reads about 0.2 pF lower there than on the schematic.
+The trim and model testbenches reach every closed-loop point through plateaus of a transient for the same
+reason. The chain, pg and loadstep testbenches select the KLU solver, which factors the extracted core's
+matrix many times faster. The extracted netlist carries a shunt of 1 pS from every node to ground (gshunt),
+at most 3.3 pA a node, without which its operating points fail. The kit's MOS models drop their own estimate
+of overlap and fringe capacitance in the extracted netlist (pre_layout=0), and the extraction does not
+replace all of it, so the pass gate reads about 0.2 pF lower there than on the schematic.
+
+## Error model
+
+The model in model/error_model.py predicts the output as
+
+    VOUT = G(code, T) * (VREF + Vos(T) + dVline(VRECT, T) + dVload(ILOAD, T))
+
+where G is the ladder gain from the ladder alone, Vos the offset at FB at the trim point, and dVline and
+dVload the changes at FB from the trim point's rail and load, measured in the closed loop at code 0 and
+interpolated linearly between 1.8, 2.4 and 3.3 V, 0, 1 and 3 mA and 0, 27 and 85 C. The model bench
+measures these at each corner on the extracted core, picks the code with the production script's method,
+and compares the model with the transistors at that code over the rail, load and temperature ends. The
+model leaves out the interaction of rail and load, the change of loop gain with the code, the reference's
+error and noise, and the carrier ripple. `make model-records` writes the code table over temperature
+(doc/curves/code_table.csv), the model's figures at each corner (doc/curves/model.csv) and a trim yield
+estimate from the spread of the CI run's trim samples (doc/curves/trim_yield.csv).
 
 ## Layout
 
@@ -150,16 +283,13 @@ doc/crossings.md lists each block's shortest testbench at slow devices with 0 C 
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
 worst-case passives at 0 C and 3.3 V. Three cases miss there. The phase margin with the loop broken at GATE
 falls to 38 deg at 0 C and 3.3 V, PG does not rise within the short bench's ramp at fast devices, 0 C and
-3.3 V, and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step meets
-1.14 V at the two 3.3 V crossings. The crossings were run on commit 1dd870a, whose circuits and
-drawn core are those of this edition. The pg and loadstep testbenches have since changed only how they start
-and which solver they use.
+3.3 V, and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step
+meets 1.14 V at the two 3.3 V crossings. The crossings were run on commit 1dd870a, whose circuits and drawn
+core are those of this edition.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet. The error model, the production trim script and the
-circuit fault that moves a model figure are not built yet, so the model's agreement row is open. The
-regulator does not hold VOUT within 1.14 to 1.26 V, or PG asserted, through a 0 to 3 mA step with 1 us
-edges (see Load steps above). At the crossings, the phase margin with the loop broken at GATE falls below
-45 deg at 0 C and 3.3 V, and the short power-good testbench finds no rising edge within its ramp at fast
-devices, 0 C and 3.3 V.
+signoff/pending lists every figure that is not met. The regulator does not hold VOUT within 1.14 to 1.26 V,
+or PG asserted, through a 0 to 3 mA step with 1 us edges (see Load steps above). At the crossings, the phase
+margin with the loop broken at GATE falls below 45 deg at 0 C and 3.3 V, and the short power-good testbench
+finds no rising edge within its ramp at fast devices, 0 C and 3.3 V.
