@@ -113,6 +113,10 @@ targets where it is missing, and .ci/run installs gdstk, which the layout script
 | `make crossings` | Runs each block's shortest testbench at the crossings of the supply, temperature and process ranges and writes doc/crossings.md (not part of CI) |
 | `make gmid` | Sweeps the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into doc/gmid/ |
 | `make rectifier-precharge` | Runs the rectifier bench from 2.9 V and 3.1 V pre-charges and checks that the efficiencies agree |
+| `make step-table` | Writes the production trim step table model/step_table.csv from the drawn ladder at tt |
+| `make model-records` | Runs the model bench at every corner and writes the code table, the model's figures, a trim yield estimate and their plots (not part of CI) |
+| `make curves-small-signal` | Runs the loop gain, supply rejection and regulation curves on the extracted core and draws their plots (not part of CI) |
+| `make curves-transient` | Runs the efficiency grid, load-step and wake-up waveforms and draws their plots (not part of CI) |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While rows or parts stand in
 signoff/pending the run ends in SIGNOFF OPEN, and every open item is printed by `make test`.
@@ -122,11 +126,11 @@ signoff/pending the run ends in SIGNOFF OPEN, and every open item is printed by 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file: rectifier, bias, error_amp, pass_device, trim_ladder, regulator_core, power_good and the top level jelvreg |
-| benches/ | ngspice testbenches, the trim command bench and the crossings run |
+| benches/ | ngspice testbenches, the trim command bench, the crossings run and the curve runs |
+| model/ | The error model, the production trim script (trim.py) with its step table, and the model and steps command benches |
 | layout/ | The gdstk script of the regulator core and its plot |
 | signoff/ | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | The configuration of the crossings run, which CI does not run |
+| curves/ | The configurations and decks of the datasheet's curves, which CI does not run |
 | tests/ | Unit tests, test cases and planted faults |
-| doc/ | Datasheet, design notes, design review and gm/ID tables |
-
-The error model with the production trim script (model/) is not built yet, and signoff/pending lists it.
+| doc/ | Datasheet, design notes, design review, plots, curve tables and gm/ID tables |

@@ -96,6 +96,21 @@ The loop bench at first read the margins at 10 points per decade with a linear m
 
 The first cut cannot follow a 0 to 3 mA load step with 1 us edges. The only fast path to GATE is Cc, and the gate charge that a 3 mA step needs (about 0.5 V on 0.6 to 0.9 pF) then costs VOUT about that charge over Cc, close to 0.1 V. On the loadstep bench (schematic) VOUT falls to 1.1121, 1.1047 and 1.1098 V on the step and rises to 1.2949, 1.3012 and 1.3011 V on the release (tt, ss_cold, ff_hot), and PG falls at every corner. Five changes were tried. The last one, a step detector with capacitive kicks on GATE, came closest. It was a change of the amplifier's structure, so it was reviewed before it was drawn, and the review (doc/design_review.rst) found two faults of high severity in it. It was therefore withdrawn, the drawn core keeps the first cut, and the three load-step rows stand in signoff/pending.
 
+The attempts, each recorded in the note named:
+
+| Attempt | Note | Best figures (schematic) | Outcome |
+|---|---|---|---|
+| 1. Cc of 6 pF, then 4 pF | Larger Cc | 1.143 V and 1.259 V at tt with 6 pF, PG falling | GATE-break margin 29 deg (6 pF) and 42 deg at ss_cold (4 pF) |
+| 2. Switched pull-down and pull-up currents on GATE | Switched pull-down and pull-up currents | rows held at tt with 0.5 to 1 uA | relaxation oscillation at 8 uA, PG falling at ff_hot, limit cycles after a 100 ns release |
+| 3. Proportional pull-down from a current-mode dead zone | Switched pull-down and pull-up currents | 1.140 V at tt, PG falling | too slow |
+| 4. Step detector with capacitive kicks, three up-kick returns | Step detector with capacitive kicks (withdrawn), Release overshoot at ff_hot | 1.1438 V and 1.2685 V at ff_hot, PG at 1.144 V or more | release overshoot 8.5 mV over at ff_hot, withdrawn by its review (K1, K2) |
+| 5. Kicks with the up kick blocked below the target | Operating point with the kick path, Release overshoot at ff_hot | 1.2554 V and 5.89 us wake-up at ff_hot | start-up bench stalled at tt |
+
+The analysis in the first paragraph sets the scale of the problem. Any fix must move about 0.5 V of gate swing
+on 0.6 to 0.9 pF within about 1 us, in both directions, without a limit cycle and within the quiescent
+budget, which only a metered one-shot kick with blanking appears to do. That is a new design and was not
+attempted.
+
 ### Step detector with capacitive kicks (withdrawn)
 
 The error amplifier carried a step detector and two kick capacitors on GATE. The detector was an nMOS pair (1 uA tail) that compared VOUT with HOLD, a copy of VOUT through 2 Mohm of rhigh on 2 pF (about 4 us). Its two loads differed on purpose, so DIP tripped when VOUT fell 14 mV below HOLD and RISE tripped when VOUT rose 22 mV above it. A dip pulled node DOWNKICK down at 1.5 uA, and DOWNKICK drove GATE through 0.3 pF, so GATE was pulled down at about 1 uA for as long as the dip lasted. A rise did the same upward through a second 0.3 pF. The kick nodes returned to rest through about 10 nA. A comparator of FB against VREF (about 6 mV at FB) blocked the down kick while the output was above its target, and every detector and kick node was parked while EN was low. The additions drew about 3 uA.
