@@ -28,7 +28,7 @@ cload VOUT 0 1n
 
 .control
 save VOUT VRECT BIASOK GATE
-tran 20n 100u
+tran 100n 100u
 
 * average the output on each rail
 let vouthigh = -1

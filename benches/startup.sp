@@ -1,6 +1,11 @@
 jelvreg start-up from a rail ramp
 .include spice/jelvreg.spice
 
+* KLU factors the extracted core's coupled matrix many times faster than the
+* default solver. Its operating point is the unpowered state at the start of
+* both ramps.
+.option klu
+
 .subckt ramp_case SUPPLY VOUT
 * rail source and storage capacitor
 rsource SUPPLY VRECT 1
