@@ -2,6 +2,11 @@
 
 .include spice/jelvreg.spice
 
+* KLU factors the extracted core's coupled matrix many times faster than the
+* default solver. Its operating point is the disabled macro on the charged
+* storage capacitor.
+.option klu
+
 * The storage capacitor starts at 2.4 V at every corner and has no source, as
 * the wake-up row sets, so the rail sags about 30 mV/us under the 3 mA load.
 lstorage VRECT STORAGETOP 0.5n

@@ -243,6 +243,16 @@ On the extracted core that took 53 s a sample, and the operating points became f
 
 On the extracted core the chain bench had not finished after 20 minutes, against about 6 minutes on the schematic. The number of time points was the same, but the matrix factorization took 170 times longer, because the wiring capacitance couples many nets and the default solver fills the matrix in. KLU cuts that to about a sixth of the whole run, and the chain took about 17 minutes at tt. The chain now also starts the coil's EMF near its steady value for each rail target and runs 20 us instead of 30 us. At tt the rail had stayed within 3 mV of its target from the start, and at ss_cold and ff_hot the 20 us runs held it at 1.8016 and 3.2692 V, within the 50 mV that the bench requires. The chain, pg and loadstep benches select KLU in their own decks. It is not set for the whole configuration, because its operating points with gmin stepping failed on the trim decks, and because it breaks .noise.
 
+The startup, wakeup, quiescent and offstate testbenches select KLU too. Each starts from a state that the testbench sets. Startup, quiescent and offstate start from an unpowered rail, and wakeup starts from the disabled macro on a storage capacitor charged by .ic, whose operating point converges with dynamic gmin stepping under either solver. The dropout testbench keeps the default solver, because with KLU its operating point at 2.4 V failed both kinds of gmin stepping at tt and came only from source stepping. It runs with a maximum step of 0.1 us instead of 20 ns. The output is flat within 1 uV in both averaging windows (20 to 30 us and 90 to 100 us), and its excursion of up to 4 mV after the rail edge has died away by 80 us. The five testbenches were run before and after at tt, ss_cold and ff_hot with `signoff sim` on the extracted core, two runs at a time. No printed figure moved by more than 0.03% (the wake-up ramp slope at tt, 1.5706 against 1.571 V/us). Of the figures that rows judge, only settle_us of wakeup moved, from 3.2897 to 3.2896 us at ff_hot. The whole CI run has not been repeated with these testbenches.
+
+| Testbench | Change | CPU time a run before (s) | CPU time a run after (s) |
+|---|---|---|---|
+| startup | KLU | 188 to 253 | 53 to 60 |
+| dropout | maximum step 0.1 us | 150 to 224 | 43 to 77 |
+| wakeup | KLU | 144 to 166 | 39 to 52 |
+| quiescent | KLU | 164 to 201 | 56 to 58 |
+| offstate | KLU | 107 to 136 | 52 to 55 |
+
 ### Time step at the power-good falling edge
 
 At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail node at the instant PG fell, where the hysteresis switch makes the comparator regenerative, so the row had no falling edge. A 10 ohm resistor across the 0.5 nH ESL of the storage model cured it. It damps the ESL only above about 3 GHz and leaves the model unchanged at the carrier and below. A maximum step of 0.5 us instead of 2 us also cured it, at about twice the CPU time, and both gave the same falling edge (1.1644 V).
