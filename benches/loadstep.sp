@@ -44,6 +44,7 @@ iload VOUT 0 pwl(0 0 50u 0 51u 3m 75u 3m 76u 0 100u 0 100.1u 3m 125u 3m 125.1u 0
 save VOUT PG GATE VRECT BIASOK i(vibamp)
 echo "loadstep: 0 to 3 mA and back, 1 us and 100 ns edges"
 tran 10n 150u 0 10n uic
+wrdata loadstep_waveforms.txt v(VOUT) v(PG)
 
 * check the bias and the output before the first step
 let biasflag = -1

@@ -37,6 +37,7 @@ xreplicacap REPLICACAP 0 cap_cmim w=45u l=45u
 .control
 save VOUT VRECT BIASOK EN REPLICARESISTOR i(vreplicacap) xcore.xamp.tail xcore.xamp.sourcef xcore.xamp.sourcer
 tran 5n 21u
+wrdata wakeup_waveforms.txt v(VOUT) v(EN)
 
 * final value and the 1% band
 let final = -1
