@@ -14,6 +14,7 @@ import tomllib
 
 CONFIG = "curves/transient.toml"
 OUT = "build/curves/transient"
+LAYOUT = "build/gds/regulator_core.gds"
 WAVEFORM_RUNS = (("loadstep", "tt"), ("wakeup", "tt"))
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -93,6 +94,9 @@ def main():
     args = parser.parse_args()
 
     if not args.plot_only:
+        if not os.path.exists(LAYOUT):
+            sys.exit(f"no {LAYOUT}; run 'make layout' first")
+
         # list the runs, waveform runs first because they take longest
         runs = list(WAVEFORM_RUNS) + [("rectifier", corner) for corner in rectifier_corners()]
         commit, changed = commit_of_tree()
@@ -121,6 +125,11 @@ def main():
         print(f"curves: simulations done in {elapsed / 60:.1f} min, {cpu / 60:.1f} cpu min", flush=True)
         if empty:
             print(f"curves: no figure from {', '.join(empty)}", flush=True)
+
+    # install the plot packages where they are missing
+    if subprocess.run([sys.executable, "-c", "import numpy, matplotlib"], capture_output=True).returncode:
+        print("curves: installing numpy and matplotlib", flush=True)
+        subprocess.run([sys.executable, "-m", "pip", "install", "--quiet", "numpy", "matplotlib"], check=True)
 
     # draw the plots and the table
     print("curves: plotting", flush=True)
