@@ -50,6 +50,10 @@ model-records: deps layout
 curves-small-signal: deps layout
 	$(PYTHON) benches/curves_small_signal.py
 
+# run the efficiency grid, load-step and wake-up waveforms and draw their plots
+curves-transient: deps layout
+	$(PYTHON) benches/curves_transient.py
+
 # check the rectifier's efficiency from two pre-charges
 rectifier-precharge: deps
 	$(PYTHON) benches/rectifier_precharge.py

@@ -33,17 +33,18 @@ cpg PG 0 20f
 
 * Start powered down (uic) with the storage capacitor charged to the supply, a
 * state that the bench sets, because the operating point needs ngspice's
-* transient fallback at ss_cold. The core starts up within 20 us. Then step the
-* load 0 to 3 mA and back, first with 1 us edges and then with 100 ns edges,
-* holding each level for 25 us.
+* transient fallback at ss_cold. VOUT overshoots from this start and returns
+* through the ladder, which takes about 60 us at ff_hot. Then step the load 0 to
+* 3 mA and back, first with 1 us edges and then with 100 ns edges, holding each
+* level for 25 us.
 .ic v(VRECT)={vdd} v(STORAGETOP)={vdd} v(STORAGEMID)={vdd}
 cload VOUT 0 1n
-iload VOUT 0 pwl(0 0 50u 0 51u 3m 75u 3m 76u 0 100u 0 100.1u 3m 125u 3m 125.1u 0 150u 0)
+iload VOUT 0 pwl(0 0 90u 0 91u 3m 115u 3m 116u 0 140u 0 140.1u 3m 165u 3m 165.1u 0 190u 0)
 
 .control
 save VOUT PG GATE VRECT BIASOK i(vibamp)
 echo "loadstep: 0 to 3 mA and back, 1 us and 100 ns edges"
-tran 10n 150u 0 10n uic
+tran 10n 190u 0 10n uic
 wrdata loadstep_waveforms.txt v(VOUT) v(PG)
 
 * check the bias and the output before the first step
@@ -51,10 +52,10 @@ let biasflag = -1
 let rail = -1
 let bias = -1
 let settled = -1
-meas tran biasflag find v(BIASOK) at = 49u
-meas tran rail find v(VRECT) at = 49u
-meas tran bias find i(vibamp) at = 49u
-meas tran settled avg v(VOUT) from = 48u to = 50u
+meas tran biasflag find v(BIASOK) at = 89u
+meas tran rail find v(VRECT) at = 89u
+meas tran bias find i(vibamp) at = 89u
+meas tran settled avg v(VOUT) from = 88u to = 90u
 echo "loadstep: output $&settled V, rail $&rail V, bias $&bias A before the steps"
 let running = (biasflag gt 0.5*rail) & (bias gt 0.5e-6) & (settled gt 1.15) & (settled lt 1.25)
 if running = 0
@@ -66,9 +67,9 @@ let lowest = -1
 let highest = -1
 let pglowest = -1
 if running
-  meas tran lowest min v(VOUT) from = 50u to = 100u
-  meas tran highest max v(VOUT) from = 50u to = 100u
-  meas tran pglowest min v(PG) from = 50u to = 100u
+  meas tran lowest min v(VOUT) from = 90u to = 140u
+  meas tran highest max v(VOUT) from = 90u to = 140u
+  meas tran pglowest min v(PG) from = 90u to = 140u
 end
 if running & (lowest > 0) & (highest > 0) & (pglowest > -0.5)
   echo "vout_min_v = $&lowest"
@@ -81,9 +82,9 @@ let lowestfast = -1
 let highestfast = -1
 let pglowestfast = -1
 if running
-  meas tran lowestfast min v(VOUT) from = 100u to = 150u
-  meas tran highestfast max v(VOUT) from = 100u to = 150u
-  meas tran pglowestfast min v(PG) from = 100u to = 150u
+  meas tran lowestfast min v(VOUT) from = 140u to = 190u
+  meas tran highestfast max v(VOUT) from = 140u to = 190u
+  meas tran pglowestfast min v(PG) from = 140u to = 190u
 end
 if running & (lowestfast > 0) & (highestfast > 0) & (pglowestfast > -0.5)
   echo "vout_min_fast_v = $&lowestfast"

@@ -20,8 +20,8 @@ DPI = 100
 
 # load-step edges in the loadstep bench, start of each edge in seconds
 EDGES = {
-    "1 us edges": {"step": 50e-6, "release": 75e-6},
-    "100 ns edges": {"step": 100e-6, "release": 125e-6},
+    "1 us edges": {"step": 90e-6, "release": 115e-6},
+    "100 ns edges": {"step": 140e-6, "release": 165e-6},
 }
 WINDOW_US = (-2, 23)
 ENABLE_US = 1.0
