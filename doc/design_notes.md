@@ -177,6 +177,8 @@ With the kick path in place, the pg bench at tt stopped with a collapsed time st
 
 At ss_cold the loadstep bench gets its operating point from ngspice's transient fallback, with the first cut too. HOLD then starts far from VOUT, and a step at 10 us found the detector unsettled. The first step now comes at 50 us.
 
+With the powered-down start that replaced the transient fallback, VOUT at ff_hot rises to 3.25 V within 1 us, because GATE starts at 0 V, and then falls back through the ladder with its 60 us time constant, reaching 1.2007 V only at about 60 us. The bench therefore printed no figure at ff_hot. The first step now comes at 90 us, and ff_hot gives 1.1315 V and 1.2799 V with PG dropping (`signoff sim` run of the loadstep bench at ff_hot).
+
 ### GATE-break margin at 0 C and 3.3 V (open)
 
 The crossings run (`make crossings`, doc/crossings.md) found the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. At the fast crossing the margin falls with load from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA. GATE sits at 2.31 V at 3 mA there. The FB-break margin at the same crossings is 72.7 deg or more. The cause has not been analysed, and the case is not mended. It stands in signoff/pending.
