@@ -290,7 +290,7 @@ In .noise at tt and 27 C, an rppd unit (2 um by 8.5 um, 1133 ohm) reads 4.49 nV/
 
 ### Output noise
 
-The .noise estimate at code 0 and 1 mA is 590 to 620 nV/rtHz at 10 kHz and 203 to 209 uV rms from 10 Hz to 100 kHz over the three corners (model bench). The flicker corner lies above 10 kHz. The contributions were not broken down by device. A quieter amplifier would need larger input and mirror devices and more current, which the quiescent and load-step rows leave no room for, and the specification sets no noise limit.
+The .noise estimate at code 0 and 1 mA is 590 to 620 nV/rtHz at 10 kHz and 203 to 209 uV rms from 10 Hz to 100 kHz over the three corners (model bench). The density is flat from about 1 kHz to 200 kHz, so thermal noise dominates the band, and flicker noise only below about 1 kHz. At FB that is about 300 nV/rtHz, which is the order of the thermal noise of an input stage whose transconductance is only about 6 uS, as the crossover with a 3 pF Cc requires. The contributions were not broken down by device. A quieter amplifier would need a larger gm1 and therefore a larger Cc, which the GATE-break margin and the load-step response leave no room for, and the specification sets no noise limit.
 
 ### Ladder sweep at ff_hot
 
