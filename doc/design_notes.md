@@ -164,7 +164,67 @@ At ss_cold the loadstep bench gets its operating point from ngspice's transient 
 
 ### GATE-break margin at 0 C and 3.3 V (open)
 
-The crossings run (`make crossings`, doc/crossings.md) found the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. At the fast crossing the margin falls with load from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA. GATE sits at 2.31 V at 3 mA there. The FB-break margin at the same crossings is 72.7 deg or more. The cause has not been analysed, and the case is not mended. It stands in signoff/pending.
+The crossings run (`make crossings`, doc/crossings.md) finds the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. A later `signoff sim crossings/crossings.toml loop --corner ff_wcs_cold_3v3` run on the extracted core gives the same 38.27 deg. The margin falls with load, from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA, where GATE sits at 2.31 V. The FB-break margin at the same crossings is 72.7 deg or more.
+
+Broken at GATE, the loop runs through the pass device onto the 1 nF load, back through Cc into the CC node, and through the cascode XMCASR and the shield onto GATE. Above the output pole the pass device and the load integrate, Cc differentiates and GATE integrates, so the loop gain falls at 20 dB a decade and crosses over near gm_pass Cc / (2 pi C_load C_gate). The next pole is the CC node, where the cascode's source must take the current through Cc, at about (gm + gmb of XMCASR) / (2 pi (Cc + C_CC)). The margin is what that pole and the ones above it leave at the crossover.
+
+The operating points below come from a copy of the loop deck at code 0 and 3 mA, run in ngspice on the schematic with the corner header that signoff writes. Its crossover and margin come from the same copy.
+
+| Figure at 3 mA, schematic | ff_wcs_cold_3v3 | ss_cold_3v3 | ff_hot | ss_cold |
+|---|---|---|---|---|
+| GATE (V) | 2.305 | 2.164 | 2.341 | 0.652 |
+| Pass device gm (mS) | 14.24 | 13.43 | 12.49 | 12.94 |
+| Pass device gds (uS) | 63 | 61 | 58 | 327 |
+| IBAMP (uA) | 0.876 | 0.873 | 1.376 | 0.811 |
+| XMCASR current (uA) | 5.29 | 5.24 | 8.27 | 4.74 |
+| XMCASR gm + gmb (uS) | 200 | 197 | 234 | 176 |
+| XMCASR gds (uS) | 1.11 | 1.07 | 1.33 | 1.23 |
+| Crossover, loop broken at GATE (MHz) | 5.62 | 5.62 | 5.09 | 4.10 |
+| Margin, loop broken at GATE (deg) | 41.3 | 40.7 | 54.3 | 58.7 |
+
+At ff_wcs_cold_3v3 and 3 mA the pass gate reads 0.92 pF at 1 MHz on the schematic and 0.69 pF on the extracted core (gate_cap_pf of the loop bench). With VOUT held by a large capacitor, GATE reads 0.96 pF in all at 3 MHz on the schematic, so the amplifier's output adds less than 0.05 pF. With VOUT and GATE both held, the CC node reads 143 uS and 2.91 pF at 5 MHz on the schematic and 150 uS and 3.13 pF on the extracted core, against the 3 pF of Cc. Its conductance is below the cascode's gm + gmb, because NCAS is held only by the 150 kohm of XRNCAS and the cascode gates. The CC node pole therefore sits near 8 MHz, and it takes about 36 deg of the 49 deg that the loop loses beyond 90 deg at the 5.6 MHz crossover. The SHIELDR and NCAS nodes take the rest.
+
+Two things move together at 0 C and 3.3 V. The folding branches follow IBAMP, which is 0.88 uA at 0 C against 1.38 uA at ff_hot, so XMCASR carries 5.3 uA instead of 8.3 uA and the CC node pole falls with its gm + gmb, from 234 to 200 uS. At 3.3 V the pass device has 2.1 V across it and stays saturated, and at 0 C its mobility is highest, so its gm at 3 mA is the largest of any corner and the crossover is the highest. At 1.8 V the pass device is near triode (gds 327 uS) and the crossover drops to 4.1 MHz, which is why ss_cold keeps 58.7 deg at 3 mA. The extracted core reads about 3 deg lower than the schematic, because its smaller pass gate capacitance raises the crossover further. The local crossover thus climbs onto a CC node pole that the low bias has pulled down.
+
+Three sizings were tried, none of which changes the amplifier's structure. Each was checked with `signoff sim crossings/crossings.toml loop --corner ss_cold_3v3,ff_wcs_cold_3v3 --schematic`. Each that met 45 deg there was also run with `signoff sim signoff/jelvreg.toml loop wakeup loadstep --corner tt,ss_cold,ff_hot --schematic`. The two sink attempts also ran the quiescent bench at tt and the startup bench at the three corners, because they raise the amplifier's current. The first cut was run the same way for comparison. Every figure in the two tables below is from the schematic core. No attempt was simulated on the extracted core, because that needs the layout redrawn.
+
+| Attempt | Change | GATE margin at ss_cold_3v3 (deg) | GATE margin at ff_wcs_cold_3v3 (deg) | Least FB margin at both (deg) |
+|---|---|---|---|---|
+| First cut | none | 40.68 | 41.29 | 69.53 |
+| 1 | Cc from 3 to 2.2 pF (XCC 38.3 um by 38.3 um) | 53.94 | 54.56 | 58.00 |
+| 2 | Folding sinks from 7 to 10.5 uA (XMSINKF and XMSINKR 60 um, ng=6, XRSINKF and XRSINKR 147 um, 19 kohm) | 47.65 | 48.25 | 69.63 |
+| 3 | Folding sinks from 7 to 14 uA (XMSINKF and XMSINKR 80 um, ng=8, XRSINKF and XRSINKR 110 um, 14.3 kohm) | 52.23 | 52.81 | 69.71 |
+
+The sink attempts keep 0.2 V across each sink resistor, so the degeneration of the sinks stays as it was, and the cascode current grows by a little more than the sink current because the input pair's share stays the same.
+
+| Row and figure, schematic | First cut | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| phase_margin, least over loads and codes (deg) | 58.04 at ff_hot | 45.91 at ff_hot | 59.42 at ff_hot | 65.50 at tt |
+| phase_margin_gate, least over loads (deg) | 54.33 at ff_hot | 49.24 at ff_hot | 61.19 at ff_hot | 67.80 at tt |
+| wakeup settle_us, worst (us) | 8.15 at ss_cold | 6.62 at ss_cold | 6.75 at ss_cold | 7.92 at ss_cold |
+| load_step_low vout_min_v at tt and ss_cold (V) | 1.1147, 1.1074 | 1.1009, 1.0902 | 1.1157, 1.1079 | 1.1164, 1.1084 |
+| load_step_high vout_max_v at tt and ss_cold (V) | 1.2921, 1.2985 | 1.3100, 1.3192 | 1.2913, 1.2970 | 1.2910, 1.2963 |
+| quiescent current_ua at tt (uA) | 40.82 | not run | 47.79 | 54.81 |
+| startup vout_peak_v, worst (V) | 1.2326 at ff_hot | not run | 1.2742 at ff_hot | 1.3150 at ff_hot |
+| startup settle_error_mv, worst (mV) | 1.058 at tt | not run | 1.324 at ff_hot | 9.624 at ff_hot |
+
+PG falls during the load step in every version. At ff_hot the loadstep bench prints no figure for any attempt, as for the first cut on the extracted core, because its powered-down start has not settled by the first step.
+
+| Attempt | Verdict |
+|---|---|
+| 1 | Rejected. It meets the crossings with 9 deg to spare, but the FB margin on the ladder current alone falls to 45.9 deg at ff_hot, and both load-step extremes get worse by 14 to 21 mV. |
+| 2 | Not taken. It keeps every other row that was run and moves the load-step extremes by less than 2 mV, but its 2.7 deg over the limit is less than the 3 deg that the extracted core lost against the schematic in the first cut. |
+| 3 | Best margin, not taken. It keeps the loop and wake-up rows, draws 54.8 of the 60 uA at tt and moves the load-step extremes by less than 3 mV, but the startup overshoot at ff_hot rises from 1.233 to 1.315 V against the 1.32 V limit, and the settling error from 0.7 to 9.6 mV against 12 mV. The cause of that rise has not been analysed. |
+
+The spice files keep the first cut, and the case stays in signoff/pending. Attempt 3 is the change to carry forward once its startup overshoot is understood. In layout/regulator_core.py it changes the XMSINK pattern in amplifier_nmos() from "ABBA" to "ABBAABBA" (four 20 um two-finger units a device), and the RSINKF and RSINKR chains in amplifier_resistors() from four 55 um segments to two. Attempt 2 needs three units a device and segments of 36.75 um. Either change must then be checked on the extracted core at both crossings and at every sign-off corner, with the trim, pg and startup benches included.
+
+### Power-good rise at fast devices, 0 C and 3.3 V (open)
+
+At ff_wcs_cold_3v3 the full pg bench (`signoff sim crossings/crossings.toml pg --corner ff_wcs_cold_3v3`, extracted core, about 7 minutes) finds no rising and no falling edge of PG in any of its three slow-ramp cases, so the power_good row is not measured there. A copy of the run deck that writes the ramp waveforms shows PG below 17 mV for the whole 440 us, while VOUT ramps up to 1.212, 1.252 and 1.297 V at codes -16, 0 and +15. The decays give falling edges at 1.1721 V without load and 1.1635 V at 3 mA, both inside the rows.
+
+The short pgtrip bench (`signoff sim crossings/crossings.toml pgtrip --corner ff_wcs_cold_3v3 --samples 0`, schematic) finds its rising edge at 60.1 us, 10 us after VOUT stops at 1.195 V, so it prints no rising threshold. The falling thresholds are 1.1714 V on the slow fall and 1.1546 V on the fast fall. On the 40 mismatch samples 36 of the 80 thresholds lie outside the window. Of these, 23 are missing rising edges printed as 0 V and 13 are rising edges above 1.188 V (up to 1.1949 V).
+
+The miss is neither the comparator's offset nor the end of the short bench's ramp. In a copy of pgtrip with its internal nodes saved, the first stage trips as it should, and X is at 3.08 V by 40 us with VOUT at 1.185 V, which turns MX off. Y must then be pulled low by the second-stage sink XMSINK against the weak pull XMWP. At 0 C the sink follows the low bias and carries 224 nA, and at 3.3 V with fast devices the weak pull also carries 224 nA. With the rail held at 3.3 V for 260 us in the same copy, Y settles at 0.85 V, which keeps the PG inverter on VOUT low. In pgtrip the rail starts to fall at 55 us, which starves the weak pull, so Y drops and PG rises 5 us later. The pg bench holds its rail at 3.3 V for the whole ramp, so PG never rises there. The rising edge of the power_good row therefore misses at this crossing on both benches. A fix needs a sink that beats the weak pull at a cold, high rail, which is a change of the comparator, and the case stays in signoff/pending.
 
 ## Bias and power-good
 
