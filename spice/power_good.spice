@@ -29,7 +29,7 @@ XMSINK STACK2 NBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=2 ; 0.25 uA, beats the we
 XMFE Y EN VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; logic only, minimum length for the full rail
 XMFO Y BIASOK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; logic only, minimum length for the full rail
 XMWD VRECT WEAK WEAK VRECT sg13_hv_pmos w=0.5u l=2u ng=1 ; diode drop that starves the weak pull at a low rail
-XMWP Y VSS WEAK VRECT sg13_hv_pmos w=0.5u l=80u ng=1 ; weak pull, 40 nA at 2.4 V, wins once IBPG is gone
+XMWP Y VSS WEAK VRECT sg13_hv_pmos w=0.5u l=160u ng=1 ; weak pull, 20 nA at 2.4 V and half the sink at fast devices, 0 C and 3.3 V, wins once IBPG is gone
 
 * estimated wire load of Y, which runs to MHYS beside the divider
 * The load also softens the edge of the hysteresis loop, without which ngspice can stall on it.

@@ -116,8 +116,9 @@ The regulator follows slow load changes over the whole 0 to 3 mA range, but not 
 in 1 us. Such a step takes VOUT down by 70 to 80 mV and its release up by 75 to 85 mV, and PG deasserts
 during the dip. The amplifier corrects the error through its compensation capacitor only, so a faster step
 gives a larger excursion. If your load can step by more than about 1 mA within a few microseconds, spread
-the step over time, and do not treat a short PG deassertion during such a step as a brown-out. Output
-capacitors other than 1 nF are not characterised.
+the step over time, and do not treat a short PG deassertion during such a step as a brown-out. With 100 ns
+edges the release overshoot is followed by an undershoot to about 1.167 V at tt, which deasserts PG a second
+time for about 2.5 us. Output capacitors other than 1 nF are not characterised.
 
 ## Characteristics
 
@@ -210,6 +211,10 @@ own noise.
 At ff_hot the loadstep testbench's start from a powered-down state has not settled by its first step (VOUT
 is 1.302 V at 49 us), so it prints no figure there. A start from an operating point gave 1.1315 V and
 1.2799 V at ff_hot, with PG dropping.
+
+![Load step](load_step.png)
+
+![Wake-up](wakeup.png)
 
 ![Loop gain and phase](loop_gain.png)
 

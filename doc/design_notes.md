@@ -235,13 +235,15 @@ PG falls during the load step in every version. At ff_hot the loadstep bench pri
 
 The spice files keep the first cut, and the case stays in signoff/pending. Attempt 3 is the change to carry forward once its startup overshoot is understood. In layout/regulator_core.py it changes the XMSINK pattern in amplifier_nmos() from "ABBA" to "ABBAABBA" (four 20 um two-finger units a device), and the RSINKF and RSINKR chains in amplifier_resistors() from four 55 um segments to two. Attempt 2 needs three units a device and segments of 36.75 um. Either change must then be checked on the extracted core at both crossings and at every sign-off corner, with the trim, pg and startup benches included.
 
-### Power-good rise at fast devices, 0 C and 3.3 V (open)
+### Power-good rise at fast devices, 0 C and 3.3 V
 
 At ff_wcs_cold_3v3 the full pg bench (`signoff sim crossings/crossings.toml pg --corner ff_wcs_cold_3v3`, extracted core, about 7 minutes) finds no rising and no falling edge of PG in any of its three slow-ramp cases, so the power_good row is not measured there. A copy of the run deck that writes the ramp waveforms shows PG below 17 mV for the whole 440 us, while VOUT ramps up to 1.212, 1.252 and 1.297 V at codes -16, 0 and +15. The decays give falling edges at 1.1721 V without load and 1.1635 V at 3 mA, both inside the rows.
 
 The short pgtrip bench (`signoff sim crossings/crossings.toml pgtrip --corner ff_wcs_cold_3v3 --samples 0`, schematic) finds its rising edge at 60.1 us, 10 us after VOUT stops at 1.195 V, so it prints no rising threshold. The falling thresholds are 1.1714 V on the slow fall and 1.1546 V on the fast fall. On the 40 mismatch samples 36 of the 80 thresholds lie outside the window. Of these, 23 are missing rising edges printed as 0 V and 13 are rising edges above 1.188 V (up to 1.1949 V).
 
 The miss is neither the comparator's offset nor the end of the short bench's ramp. In a copy of pgtrip with its internal nodes saved, the first stage trips as it should, and X is at 3.08 V by 40 us with VOUT at 1.185 V, which turns MX off. Y must then be pulled low by the second-stage sink XMSINK against the weak pull XMWP. At 0 C the sink follows the low bias and carries 224 nA, and at 3.3 V with fast devices the weak pull also carries 224 nA. With the rail held at 3.3 V for 260 us in the same copy, Y settles at 0.85 V, which keeps the PG inverter on VOUT low. In pgtrip the rail starts to fall at 55 us, which starves the weak pull, so Y drops and PG rises 5 us later. The pg bench holds its rail at 3.3 V for the whole ramp, so PG never rises there. The rising edge of the power_good row therefore misses at this crossing on both benches. A fix needs a sink that beats the weak pull at a cold, high rail, which is a change of the comparator, and the case stays in signoff/pending.
+
+The weak pull-up XMWP was lengthened from 80 um to 160 um, which halves it to about 20 nA at 2.4 V and 112 nA at fast devices, 0 C and 3.3 V, so the sink beats it two to one there. It still wins once IBPG is gone, because the sink's current then goes with it. With the change, the pg bench at ff_wcs_cold_3v3 gives rising and falling edges at 1.1686 to 1.179 V and a loaded decay edge at 1.1635 V, and pgtrip on 40 samples gives 1.1639 to 1.1874 V and a fast falling edge of 1.1466 V or more (`signoff sim` runs of crossings/crossings.toml). At the sign-off corners the pg figures moved by at most 0.5 mV (1.172 to 1.1769 V at tt, 1.171 to 1.1758 V at ss_cold, 1.1728 to 1.178 V at ff_hot) and the pgtrip figures on 40 samples by at most 0.5 mV, and pgtrip at the other three crossings stays within its rows.
 
 ## Bias and power-good
 
