@@ -280,6 +280,57 @@ The review found sound: the quiescent sum (42.9 uA against 60 uA), the nominal t
 temperature dependence, the headroom of the detector and the FB comparator at 1.8 V, the absence of a DC
 path into the loop, slow rail ramps and start-up, wake-up and the rail decay after a carrier loss.
 
+Faults found by later runs
+--------------------------
+
+These faults were found by the crossings run, by the clean-clone CI run of commit 50e1713 and while the
+production trim was built. Each row names the runs that show it and its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Bench, corner and figure seen
+   * - X1
+     - With the loop broken at GATE the margin is 37.97 deg at slow devices, 0 C and 3.3 V and 38.27 deg
+       at fast devices with wcs passives, 0 C and 3.3 V, at 3 mA on the extracted core (``make crossings``).
+       The local crossover through Cc rises with the pass device's gm onto the CC node's pole, which the
+       low bias at 0 C pulls down.
+     - Medium
+     - Not mended. Three sizings were tried (Cc 2.2 pF, folding sinks 10.5 uA and 14 uA), and each costs
+       another row or its margin.
+     - loop at ss_cold_3v3 and ff_wcs_cold_3v3 on the schematic: 54.56, 48.25 and 52.81 deg for the three
+       attempts against 41.29 deg for the first cut. The case stands in signoff/pending.
+   * - X2
+     - At fast devices, wcs passives, 0 C and 3.3 V, PG never rises while VOUT ramps to 1.297 V. The
+       power-good second stage's sink (224 nA) only ties with the weak pull-up (224 nA), so Y settles at
+       0.85 V.
+     - High
+     - The weak pull-up is halved (XMWP 160 um long).
+     - pg at ff_wcs_cold_3v3: edges at 1.1686 to 1.179 V, loaded decay 1.1635 V. pgtrip there on 40
+       samples: 1.1639 to 1.1874 V, fast fall 1.1466 V or more. pg at tt, ss_cold and ff_hot within 0.5 mV of
+       their earlier figures.
+   * - T1
+     - The trim bench searched the codes (both range ends and the codes around the estimate), so the
+       binding trimmed-output row did not test the method a tester uses, and nothing checked a production
+       step table against the drawn ladder.
+     - Medium
+     - model/trim.py picks the code from one measurement at code 0 and the step table and verifies it, the
+       trim bench calls it, and the trim_verified and step_table rows judge the result.
+     - trim at tt on 40 samples: every sample verified, worst 0.307%. steps at ss_cold and ff_hot: 0.477 and
+       0.314 mV against 0.6 mV. The ladder fault segment2_three_units gives 3.82 mV at tt.
+   * - L1
+     - The loadstep bench printed no figure at ff_hot, because VOUT from the powered-down start falls back
+       through the ladder with a 60 us time constant and was still at 1.302 V at the first step (50 us).
+     - Low
+     - The first step comes at 90 us.
+     - loadstep at ff_hot: 1.1315 V and 1.2799 V with PG dropping, and at tt the same figures as before
+       (1.1310 V and 1.2762 V).
+
 Runs
 ----
 
@@ -293,3 +344,7 @@ time. The rectifier, bias and power-good are schematics in every run. The regula
 the C1, C2, C5 and C6 figures and in the copies with the pass gate tied to VRECT, and the extracted core in
 the other C3 figures, in the pg figures of C4 and in C7. The pgtrip figures of C4 do not include the core. The K rows come from the
 review's hand calculations, and their outcome column quotes ``signoff sim`` runs on the schematic.
+
+The figures of the faults found by later runs come from ``signoff sim`` runs of the bench named, at the
+corner named, with crossings/crossings.toml for the crossing corners. The X1 attempts and the pgtrip figures
+are on the schematic core or include no core. The other figures are on the extracted core.
