@@ -17,6 +17,7 @@ from model.plateaus import (  # noqa: E402
     BenchError,
     describe,
     run_plateaus,
+    signoff_paths,
     sweep_point,
     trim_step,
 )
@@ -63,11 +64,7 @@ def field(lines, key):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and work):
-        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, work = signoff_paths()
 
     # measure the output at code 0 at the trim point
     print(f"measuring code 0 at {TRIM_TEMP} C, {TRIM_RAIL} V, {TRIM_LOAD * 1e3:g} mA", flush=True)

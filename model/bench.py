@@ -19,6 +19,7 @@ from model.plateaus import (
     describe,
     run_deck,
     run_plateaus,
+    signoff_paths,
     sweep_point,
 )
 from model.trim import TARGET_V, TrimError, load_table
@@ -154,11 +155,7 @@ def output_noise(header, netlist, work, rail, temp):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and work):
-        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, work = signoff_paths()
     vref = float(os.environ.get("SIGNOFF_VREF", "nan"))
     rail = float(os.environ.get("SIGNOFF_VDD", "nan"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from model.plateaus import BenchError, TRIM_TEMP, run_deck
+from model.plateaus import TRIM_TEMP, BenchError, run_deck, signoff_paths
 from model.trim import CODES, DEFAULT_TABLE, TARGET_V, TrimError, load_table
 
 FORCED_VOUT_V = 1.2
@@ -101,11 +101,7 @@ def write_table(table, path, source):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    work = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and work):
-        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, work = signoff_paths()
 
     # measure the ladder at the trim temperature
     print(f"measuring the ladder alone at every code, {TRIM_TEMP} C", flush=True)

@@ -41,6 +41,14 @@ class TransientStopped(BenchError):
     pass
 
 
+def signoff_paths():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    paths = [os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    if not all(paths):
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    return paths
+
+
 def sweep_point(step):
     """Rail and load at a step of the sweep, which runs the rail up and down in turn at each load."""
     if not 0 <= step < SWEEP_POINTS:
