@@ -176,7 +176,8 @@ rejection is not included.
 
 ![Supply rejection](psrr.png)
 
-The output noise is an estimate from ngspice's .noise at code 0 and 1 mA (model bench). ngspice has no
+The output noise is an estimate from ngspice's .noise of the closed loop at 1 mA and the corner's rail and
+temperature, scaled by the ladder gain to the code that the model bench picks (model bench). ngspice has no
 periodic noise analysis, so the noise folded by the carrier is not included, and neither is the reference's
 own noise.
 
