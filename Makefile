@@ -36,6 +36,8 @@ plots: deps
 	$(PYTHON) benches/plot_chain.py
 
 # write the production step table from the drawn ladder at tt
+# The steps bench writes the measured table before it compares it with the
+# committed one, so its verdict is ignored here and cp fails if it wrote none.
 step-table: deps layout
 	-signoff sim signoff/jelvreg.toml steps --corner tt
 	cp build/signoff/jelvreg.sim.steps/spec/steps/tt/step_table.csv model/step_table.csv
