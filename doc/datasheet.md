@@ -303,15 +303,14 @@ carries capacitance only. Antenna and density rules are not run. `make layout-pl
 
 doc/crossings.md lists each block's shortest testbench at slow devices with 0 C and 3.3 V, fast devices
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
-worst-case passives at 0 C and 3.3 V. Three cases miss there. The phase margin with the loop broken at GATE
-falls to 38 deg at 0 C and 3.3 V, PG does not rise within the short bench's ramp at fast devices, 0 C and
-3.3 V, and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step
-meets 1.14 V at the two 3.3 V crossings. The crossings were run on commit 1dd870a, whose circuits and drawn
-core are those of this edition.
+worst-case passives at 0 C and 3.3 V, from `make crossings` on commit c4c8905 (extracted core). Two kinds of
+case miss there. The phase margin with the loop broken at GATE falls to 38 deg at 0 C and 3.3 V at 3 mA,
+and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step meets
+1.14 V at the two 3.3 V crossings. Power-good meets its rows at every crossing.
 
 ## Open items
 
 signoff/pending lists every figure that is not met. The regulator does not hold VOUT within 1.14 to 1.26 V,
 or PG asserted, through a 0 to 3 mA step with 1 us edges (see Load steps above). At the crossings, the phase
-margin with the loop broken at GATE falls below 45 deg at 0 C and 3.3 V, and the short power-good testbench
-finds no rising edge within its ramp at fast devices, 0 C and 3.3 V.
+margin with the loop broken at GATE falls below 45 deg at 0 C and 3.3 V. Three sizings that mend it on the
+schematic each cost another row or most of its margin, so none is drawn (doc/design_notes.md).
