@@ -5,10 +5,33 @@ import os
 import sys
 
 from model.plateaus import TRIM_TEMP, BenchError, run_deck, signoff_paths
-from model.trim import CODES, DEFAULT_TABLE, TARGET_V, TrimError, load_table
+from model.trim import CODES, DEFAULT_TABLE, TARGET_V, TrimError, code_bits, load_table
 
 FORCED_VOUT_V = 1.2
 TABLE_NAME = "step_table.csv"
+START_S = 30e-6
+STEP_S = 0.5e-6
+EDGE_S = 10e-9
+MAX_STEP_S = 50e-9
+SETTLE_WINDOW_S = 0.2e-6
+SETTLE_V = 10e-6
+
+
+def code_ends():
+    """Time at which each code's step ends and the next edge begins."""
+    return [START_S + (index + 1) * STEP_S for index in range(len(CODES))]
+
+
+def pin_source(bit):
+    """PWL source that holds one trim pin at 0 V or VOUT for each code in turn."""
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for code, end in zip(CODES, [START_S] + code_ends()):
+        new = FORCED_VOUT_V * code_bits(code)[4 - bit]
+        corners += [(end, level), (end + EDGE_S, new)]
+        level = new
+    corners.append((code_ends()[-1], level))
+    return f"vtrim{bit} T{bit} 0 pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
 def deck(header, netlist, temps):
@@ -18,6 +41,10 @@ def deck(header, netlist, temps):
         f".include {header}",
         f".include {netlist}",
         "",
+        "* KLU factors the extracted core's matrix many times faster, and the run",
+        "* starts from uic, so it needs no operating point.",
+        ".option klu",
+        "",
         "vrail VRECT 0 {vdd}",
         f"vout VOUT 0 {FORCED_VOUT_V}",
         "vref VREFSOURCE 0 {vref}",
@@ -26,39 +53,48 @@ def deck(header, netlist, temps):
         "ribamp IBAMP 0 10meg",
         "xcore VRECT VOUT FB FB GATE VRECT VREF EN IBAMP T4 T3 T2 T1 T0 0 regulator_core",
         "",
-        "* drive the trim pins to VOUT or ground from a swept code",
-        "vcode CODE 0 0",
-        "bvalue VALUE 0 v = v(CODE) < 0 ? v(CODE) + 32 : v(CODE)",
+        "* step the trim pins through every code",
     ]
-    for bit in (4, 3, 2, 1, 0):
-        weight = 2**bit
-        lines.append(
-            f"btrim{bit} T{bit} 0 v = v(VOUT) * (floor(v(VALUE)/{weight} + 1e-3) - 2*floor(v(VALUE)/{2 * weight} + 1e-3))"
-        )
+    lines += [pin_source(bit) for bit in (4, 3, 2, 1, 0)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     for temp in temps:
-        lines += [f"option temp={temp}", f"dc vcode {CODES[0]} {CODES[-1]} 1", f"wrdata ladder_t{temp}.dat v(FB)"]
+        lines += [
+            f"option temp={temp}",
+            f"tran {EDGE_S:g} {code_ends()[-1]:.9g} 0 {MAX_STEP_S:g} uic",
+            f"wrdata ladder_t{temp}.dat v(FB)",
+        ]
     return lines
 
 
-def read_sweep(text, name):
-    """FB at each code of a wrdata file."""
-    table = {}
+def read_steps(text, name):
+    """FB at the end of each code's step, checked for settling."""
+    rows = []
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0] == "v-sweep":
+        if not fields or fields[0] == "time":
             continue
         try:
             if len(fields) != 2:
                 raise ValueError
-            code, fb = float(fields[0]), float(fields[1])
+            row = (float(fields[0]), float(fields[1]))
         except ValueError:
             raise BenchError(f"garbled line in {name}: {line.strip()}")
-        if not (math.isfinite(fb) and fb > 0 and abs(code - round(code)) < 1e-6):
+        if not all(math.isfinite(value) for value in row):
             raise BenchError(f"garbled line in {name}: {line.strip()}")
-        table[int(round(code))] = fb
-    if sorted(table) != list(CODES):
-        raise BenchError(f"{name} does not hold every code once")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{name} holds no waveform")
+    table = {}
+    for code, end in zip(CODES, code_ends()):
+        at_end = [fb for time, fb in rows if abs(time - end) < 1e-12]
+        window = [fb for time, fb in rows if end - SETTLE_WINDOW_S <= time <= end + 1e-12]
+        if not at_end or len(window) < 2:
+            raise BenchError(f"{name} has no time point at the end of code {code}")
+        if max(window) - min(window) > SETTLE_V:
+            raise BenchError(f"FB has not settled at code {code} in {name}")
+        if not at_end[-1] > 0:
+            raise BenchError(f"FB is {at_end[-1]} V at code {code} in {name}")
+        table[code] = at_end[-1]
     return table
 
 
@@ -71,7 +107,7 @@ def measure(header, netlist, work, temps):
         if not os.path.exists(path):
             raise BenchError(f"ngspice wrote no ladder_t{temp}.dat, see ladder.log")
         with open(path) as handle:
-            feedback = read_sweep(handle.read(), f"ladder_t{temp}.dat")
+            feedback = read_steps(handle.read(), f"ladder_t{temp}.dat")
         gains[temp] = {code: FORCED_VOUT_V / fb for code, fb in feedback.items()}
     return gains, seconds
 

@@ -98,7 +98,11 @@ def circuit(header, netlist, plateaus, rise=RISE_S):
     """Bench deck for plateaus of (code, rail, load), from a powered-down start."""
     rails = [rail for _, rail, _ in plateaus]
     loads = [load for _, _, load in plateaus]
-    lines = ["* trim bench", f".include {header}", f".include {netlist}", ""]
+    lines = ["* regulator plateaus", f".include {header}", f".include {netlist}", ""]
+
+    # KLU factors the extracted core's coupled matrix many times faster, and
+    # these runs start from uic, so they need no operating point.
+    lines += [".option klu", ""]
     lines += [
         f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, rise)}",
         "rrail rail_source VRECT 1",

@@ -130,8 +130,12 @@ def test_rail_ramp_retries_are_slower():
     print("retry ramps:", plateaus.RISE_RETRIES_S)
     ramps = (plateaus.RISE_S,) + plateaus.RISE_RETRIES_S
     assert list(ramps) == sorted(set(ramps))
-    first = plateaus.circuit("header", "netlist", [(0, 2.4, 1e-3)])[4]
-    slow = plateaus.circuit("header", "netlist", [(0, 2.4, 1e-3)], plateaus.RISE_RETRIES_S[0])[4]
+    first = next(line for line in plateaus.circuit("header", "netlist", [(0, 2.4, 1e-3)]) if line.startswith("vrail"))
+    slow = next(
+        line
+        for line in plateaus.circuit("header", "netlist", [(0, 2.4, 1e-3)], plateaus.RISE_RETRIES_S[0])
+        if line.startswith("vrail")
+    )
     assert first.startswith("vrail") and slow.startswith("vrail") and first != slow
 
 
