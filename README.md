@@ -27,13 +27,15 @@ schematics.
 ## Results
 
 The table is spec/table.md of the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of
-commit 50e1713, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
-whole run took 33 minutes on 8 cores. Worst is the worst value over the corners tt (2.4 V, 27 C), ss_cold
-(1.8 V, 0 C) and ff_hot (3.3 V, 85 C), and over the 40 mismatch samples of each corner where the row has them.
-The last column gives the view. Every testbench that contains the regulator core simulates its extracted
-netlist, and the rectifier, bias and power-good are schematics. signoff's status column reads "met on the
-schematic" for every row of the macro's configuration, and it is shortened to "met" here, because the
-extracted rows agree with the drawn core's own run (61.877 deg at ff_hot in both).
+commit 1125776, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
+whole run took 25 min 56 s on 8 cores and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
+core. Worst is the worst value over the corners tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C) and ff_hot (3.3 V,
+85 C), and over the 40 mismatch samples of each corner where the row has them. The last column gives the
+view. Every testbench that contains the regulator core simulates its extracted netlist, and the rectifier,
+bias and power-good are schematics. signoff's status column reads "met on the schematic" for every row of
+the macro's configuration, and it is shortened to "met" here, because the extracted rows agree with the
+drawn core's own run (61.877 deg at ff_hot in both). The model row compares the error model with the
+extracted core at the code that the production trim picks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -41,35 +43,37 @@ extracted rows agree with the drawn core's own run (61.877 deg at ff_hot in both
 | Output error after trim at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C and 0 to 3 mA | at most 1 | 0.307 | % | tt sample 9 | 0.0247 | 0.307 | met | extracted core |
 | Output change from a 2.4 V to a 1.8 V rail at 3 mA, slow and 0 C | at most 1 | 0.0051632 | % | ss_cold | 0.0051632 | 0.0051632 | met | extracted core |
 | Loop phase margin from the ladder current alone up to 3 mA | at least 45 | 61.877 | deg | ff_hot | 61.877 | 88.081 | met | extracted core |
-| Wake-up from enable to within 1% of the final output, rail pre-charged to 2.4 V, 3 mA | at most 10 | 8.0098 | us | ss_cold | 3.2897 | 8.0098 | met | extracted core |
-| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 40.829 | uA | tt | 40.829 | 40.829 | met | extracted core |
-| Model's trimmed output against the transistors | at most 3 |  | mV |  |  |  | not measured | model (not built) |
+| Wake-up from enable to within 1% of the final output, rail pre-charged to 2.4 V, 3 mA | at most 10 | 8.0098 | us | ss_cold | 3.2896 | 8.0098 | met | extracted core |
+| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 40.809 | uA | tt | 40.809 | 40.809 | met | extracted core |
+| Model's trimmed output against the transistors | at most 3 | 0.1568 | mV | ff_hot | 0.0837 | 0.1568 | met | model against extracted core |
 | Off-state current at 85 C and 3.3 V | at most 1 | 0.90334 | uA | ff_hot temp=85 vdd=3.3 | 0.57336 | 0.90334 | met (stretch) | extracted core |
 | Output ripple at the carrier frequency | at most 5 | 0.013 | mV | ss_cold | 0.005 | 0.013 | met (stretch) | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.025 | mV | tt | 1.025 | 1.025 | met | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.025 | mV | tt | 0.554 | 1.025 | met | extracted core |
-| Output voltage at which power-good rises on a slow ramp and falls during a rail decay | at least 1.14, at most 1.188 | 1.1782 | V | ff_hot | 1.171 | 1.1782 | met | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.026 | mV | tt | 1.026 | 1.026 | met | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.026 | mV | tt | 0.554 | 1.026 | met | extracted core |
+| Output voltage at which power-good rises on a slow ramp and falls during a rail decay | at least 1.14, at most 1.188 | 1.178 | V | ff_hot | 1.171 | 1.178 | met | extracted core |
 | Bias current after start-up from a slow and a fast rail ramp | at least 0.5 | 0.81119 | uA | ss_cold | 0.81119 | 1.3762 | met | extracted core |
 | Phase margin with the loop broken at GATE, which also opens the local Cc loop, ladder current alone up to 3 mA | at least 45 | 50.479 | deg | ff_hot | 50.479 | 74.818 | met | extracted core |
 | Largest gate-source, gate-drain or gate-well voltage of any bridge or dummy pMOS, rail near 3.3 V at 3 mA | at most 3.3 | 3.2437 | V | ss_cold | 3.1142 | 3.2437 | met | schematic |
 | Largest gate voltage of any bridge pMOS while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.8849 | V | ss_cold | 2.7775 | 2.8849 | met | schematic |
 | Output voltage at the falling edge of power-good during a rail decay at 3 mA | at least 1.14 | 1.1628 | V | ss_cold | 1.1628 | 1.166 | met | extracted core |
-| Peak output during start-up from a rail ramp with EN tied to the rail, unloaded | at most 1.32 | 1.2271 | V | ff_hot | 1.201 | 1.2271 | met | extracted core |
+| Peak output during start-up from a rail ramp with EN tied to the rail, unloaded | at most 1.32 | 1.2272 | V | ff_hot | 1.201 | 1.2272 | met | extracted core |
 | Output error after each start-up ramp with EN tied to the rail, unloaded | at most 12 | 1.058 | mV | tt | 0.714 | 1.058 | met | extracted core |
-| Output voltage at which power-good rises on a slow ramp and falls as the rail decays, on 40 mismatch samples | at least 1.14, at most 1.188 | 1.1861 | V | ff_hot sample 26 | 1.1638 | 1.1861 | met | schematic |
+| Output voltage at which power-good rises on a slow ramp and falls as the rail decays, on 40 mismatch samples | at least 1.14, at most 1.188 | 1.186 | V | ff_hot sample 26 | 1.1638 | 1.186 | met | schematic |
 | Output voltage at the falling edge of power-good as the rail falls at 30 mV/us, on 40 mismatch samples | at least 1.14 | 1.1427 | V | ss_cold sample 28 | 1.1427 | 1.1656 | met | schematic |
-| Lowest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at least 1.14 |  | V |  |  |  | not measured | extracted core |
-| Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 |  | V |  |  |  | not measured | extracted core |
-| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 |  | V |  |  |  | not measured | extracted core |
+| Lowest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at least 1.14 | 1.1225 | V | ss_cold | 1.1225 | 1.1315 | missed | extracted core |
+| Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 | 1.2838 | V | ss_cold | 1.2762 | 1.2838 | missed | extracted core |
+| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.0012283 | V | ss_cold | -0.0012283 | -0.00034182 | missed | extracted core |
+| Production trim's verification at the picked code accepts the sample (1) or rejects it (0) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | extracted core |
+| Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4747 | mV | ss_cold | 0.0012 | 0.4747 | met | extracted core |
 | Loop phase margin of the drawn regulator core from the ladder current alone up to 3 mA (extracted) | at least 45 | 61.877 | deg | ff_hot | 61.877 | 88.081 | met | extracted core |
 
-Four rows stand in signoff/pending. The model row waits for the error model. The three load-step rows are not
-met: the first-cut amplifier takes VOUT down to 1.1225 V and up to 1.2838 V on a 0 to 3 mA step with 1 us
-edges and PG drops, and at ff_hot the testbench prints no figure because its powered-down start has not
-settled by the first step. Five changes were tried, and the best of them was withdrawn after its review
-(doc/design_notes.md, doc/design_review.rst). The crossings (doc/crossings.md) add two cases that stand in
-signoff/pending too: a margin of 38 deg with the loop broken at GATE at 0 C and 3.3 V, and no PG rising edge
-within the short power-good testbench's ramp at fast devices, 0 C and 3.3 V.
+Three rows stand in signoff/pending, the load-step rows. The first-cut amplifier takes VOUT down to 1.1225 V
+and up to 1.2838 V on a 0 to 3 mA step with 1 us edges, and PG drops. Five changes were tried, and the best
+of them was withdrawn after its review (doc/design_notes.md, doc/design_review.rst). The crossings
+(doc/crossings.md) add one more case that stands in signoff/pending: a margin of 38 deg with the loop broken
+at GATE at 0 C and 3.3 V, for which three sizings were tried. The datasheet (doc/datasheet.md) gives every
+figure with the run that made it, the production trim procedure, the error model's figures and the main
+curves.
 
 ![Coil voltage, rail and core rail in steady state at tt](doc/chain_tt.png)
 

@@ -124,11 +124,11 @@ time for about 2.5 us. Output capacitors other than 1 nF are not characterised.
 
 Figures come from three kinds of run, named in each table:
 
-- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 50e1713. The
+- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 1125776. The
   corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and
   ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors).
-- Model: the error model of model/ with its parameters from the model bench (`signoff sim
-  signoff/jelvreg.toml model`) at each corner, on the extracted core, and `make model-records`.
+- Model: the error model of model/, with its parameters from the model bench at each corner on the extracted
+  core, as `make model-records` ran it on commit 1125776 after the CI run.
 - Curves: the `make curves-small-signal` and `make curves-transient` runs named under each plot, outside CI.
 
 The view is the extracted regulator core in every testbench that contains it (all but rectifier,
@@ -138,17 +138,19 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | model bench |
-| Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim |
-| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.188% | 0.286% | 1% max | CI, trim |
-| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.477 mV | 0.314 mV | 0.6 mV max | steps bench |
-| Model against transistors | at the trimmed code, 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C | 0.114 mV | 0.084 mV | 0.167 mV | 3 mV max | model bench |
-| Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model bench |
-| Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model bench |
-| Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model bench |
+| Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | CI, model |
+| Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
+| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.211% | 0.287% | 1% max | CI, trim |
+| Step table error | ladder at the corner against the production table, 27 C | 0.001 mV | 0.475 mV | 0.311 mV | 0.6 mV max | CI, steps |
+| Model against transistors | at the trimmed code, 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C | 0.106 mV | 0.084 mV | 0.157 mV | 3 mV max | CI, model |
+| Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model, `make model-records` |
+| Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model, `make model-records` |
+| Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model, `make model-records` |
 | Line change | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0052% | | 1% max | CI, dropout |
 
-The untrimmed error of a part is set by mismatch. Its sigma is about 7.9 mV (0.66%), so 3 sigma (24 mV) lies
+Over 100,000 model parts per corner, drawn with the spread of the CI run's 40 trim samples, every part at tt
+and ss_cold trims to within 1%, and at ff_hot 99,999 do and one is rejected by the verification
+(`make model-records`, doc/curves/trim_yield.csv). The untrimmed error of a part is set by mismatch. Its sigma is about 7.9 mV (0.66%), so 3 sigma (24 mV) lies
 well within the trim range of -37 to +41 mV. The model's output drift comes from the trim switches, whose
 resistance rises with temperature while the rppd ladder ratio does not move. The line and load regulation at
 the other temperatures and loads are in doc/curves/line_load.csv, from the curves run, and agree with the
@@ -198,20 +200,16 @@ own noise.
 | Crossover and margin at 0 mA | loop broken at FB, code 0 | 146 kHz, 70.2 deg | 122 kHz, 74.6 deg | 167 kHz, 63.5 deg | | curves |
 | Crossover and margin at 3 mA | same | 155 kHz, 87.5 deg | 126 kHz, 88.0 deg | 190 kHz, 87.2 deg | | curves |
 | Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 6.24 us | 8.01 us | 3.29 us | 10 us max | CI, wakeup |
-| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | not measured | 1.14 V min, not met | CI, loadstep |
-| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | not measured | 1.26 V max, not met | CI, loadstep |
-| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | not measured | | CI, loadstep |
+| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | 1.1315 V | 1.14 V min, not met | CI, loadstep |
+| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | 1.2799 V | 1.26 V max, not met | CI, loadstep |
+| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | 1.0691, 1.3059 V | | CI, loadstep |
 | Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.218 V | 1.219 V | 1.227 V | 1.32 V max | CI, startup |
 | Settled VOUT error after start-up | same | 1.06 mV | 0.87 mV | 0.71 mV | 12 mV max | CI, startup |
 | Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | CI, startup |
 | Quiescent current | 2.4 V, no load, carrier off | 40.8 uA | | | 60 uA max | CI, quiescent |
 | Off-state current | EN low, 85 C, 3.3 V | 0.689 uA | 0.573 uA | 0.903 uA | 1 uA max | CI, offstate |
-| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.02 mV | 0.91 mV | 0.55 mV | 12 mV max | CI, chain |
-| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.007 mV | 5 mV max | CI, chain |
-
-At ff_hot the loadstep testbench's start from a powered-down state has not settled by its first step (VOUT
-is 1.302 V at 49 us), so it prints no figure there. A start from an operating point gave 1.1315 V and
-1.2799 V at ff_hot, with PG dropping.
+| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.03 mV | 0.91 mV | 0.55 mV | 12 mV max | CI, chain |
+| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.006 mV | 5 mV max | CI, chain |
 
 ![Load step](load_step.png)
 
@@ -249,11 +247,11 @@ control should keep the rail near the lowest target that your bursts allow.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1721 to 1.1764 V | 1.1710 to 1.1756 V | 1.1728 to 1.1782 V | 1.14 to 1.188 V | CI, pg |
-| Falling edge, rail decay at 3 mA | carrier stopped | 1.1651 V | 1.1628 V | 1.1660 V | 1.14 V min | CI, pg |
-| Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1836 V | 1.1638 to 1.1822 V | 1.1649 to 1.1861 V | 1.14 to 1.188 V | CI, pgtrip |
+| Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1720 to 1.1769 V | 1.1710 to 1.1758 V | 1.1728 to 1.1780 V | 1.14 to 1.188 V | CI, pg |
+| Falling edge, rail decay at 3 mA | carrier stopped | 1.1650 V | 1.1628 V | 1.1660 V | 1.14 V min | CI, pg |
+| Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1841 V | 1.1638 to 1.1824 V | 1.1649 to 1.1860 V | 1.14 to 1.188 V | CI, pgtrip |
 | Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | CI, pgtrip |
-| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | not measured | 0.84 V min, not met | CI, loadstep |
+| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | 0.00 V | 0.84 V min, not met | CI, loadstep |
 
 ![Coil voltage, rail and core rail in steady state at tt](chain_tt.png)
 
@@ -265,11 +263,14 @@ The plot shows the chain testbench at tt from the CI run, drawn by benches/plot_
 The pg and loadstep testbenches start powered down from a state that they set (uic, with the storage
 capacitors charged), because their operating points otherwise need ngspice's transient fallback at ss_cold.
 The trim and model testbenches reach every closed-loop point through plateaus of a transient for the same
-reason. The chain, pg and loadstep testbenches select the KLU solver, which factors the extracted core's
-matrix many times faster. The extracted netlist carries a shunt of 1 pS from every node to ground (gshunt),
-at most 3.3 pA a node, without which its operating points fail. The kit's MOS models drop their own estimate
-of overlap and fringe capacitance in the extracted netlist (pre_layout=0), and the extraction does not
-replace all of it, so the pass gate reads about 0.2 pF lower there than on the schematic.
+reason, and the steps testbench steps the ladder through its codes in a transient. The chain, pg, loadstep,
+startup, wakeup, quiescent, offstate, trim, model and steps testbenches select the KLU solver for their
+transients, which factors the extracted core's matrix many times faster. The model testbench's .noise run
+keeps the default solver, because KLU breaks .noise. The chain runs at a relative tolerance of 1e-3, which moves its figures by
+at most 0.003 mV against 1e-4. The extracted netlist carries a shunt of 1 pS from every node to ground
+(gshunt), at most 3.3 pA a node, without which its operating points fail. The kit's MOS models drop their
+own estimate of overlap and fringe capacitance in the extracted netlist (pre_layout=0), and the extraction
+does not replace all of it, so the pass gate reads about 0.2 pF lower there than on the schematic.
 
 ## Error model
 

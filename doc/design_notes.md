@@ -344,11 +344,11 @@ At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail
 
 ### Production trim from one measurement
 
-The trim bench used to search the codes (both range ends, then the codes around the estimate), which a tester cannot afford and which left the production method untested. model/trim.py now measures VOUT once at code 0 (27 C, 2.4 V, 1 mA), predicts every code's output with the step table in model/step_table.csv, picks the nearest, and accepts the part if the output measured at that code lies within half the local step plus 0.6 mV of 1.20 V. The 0.6 mV is the step-table share of the trimmed-output budget. The trim bench calls the script on its own measurements, so the trimmed_output row tests the production method, and a project row (trim_verified) requires every sample to pass the verification. Before the change, the logs of the 120 trim samples of the clean-clone run of commit 50e1713 were read again with the table: the table's code was one that the old search had measured in every sample, and its output lay within 1.33 mV of 1.20 V against a window of 1.85 to 1.90 mV. The new bench takes two transients a sample instead of three.
+The trim bench used to search the codes (both range ends, then the codes around the estimate), which a tester cannot afford and which left the production method untested. model/trim.py now measures VOUT once at code 0 (27 C, 2.4 V, 1 mA), predicts every code's output with the step table in model/step_table.csv, picks the nearest, and accepts the part if the output measured at that code lies within half the local step plus 0.6 mV of 1.20 V. The 0.6 mV is the step-table share of the trimmed-output budget. The trim bench calls the script on its own measurements, so the trimmed_output row tests the production method, and a project row (trim_verified) requires every sample to pass the verification. Before the change, the logs of the 120 trim samples of the clean-clone run of commit 50e1713 were read again with the table: the table's code was one that the old search had measured in every sample, and its output lay within 1.33 mV of 1.20 V against a window of 1.85 to 1.90 mV. The new bench takes two transients a sample instead of three. In the clean-clone CI run of commit 1125776 every one of the 120 samples passed the verification, and the worst trimmed error was 0.307% at tt, 0.211% at ss_cold and 0.287% at ff_hot.
 
 ### Step table
 
-The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.477 mV at the output and at ff_hot by 0.314 mV (`signoff sim` runs of the steps bench), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current.
+The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.475 mV at the output and at ff_hot by 0.311 mV (steps bench in the clean-clone CI run of commit 1125776), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current. The table was first written from a DC sweep and then again from the transient that the steps bench now uses, which moved it by at most 1.2 uV at the output. The CI run above used the earlier table.
 
 ### Poly resistor noise
 
