@@ -1,10 +1,9 @@
 """Trim ladder ratio at every code."""
 
-import math
 import os
 import sys
 
-from model.plateaus import TRIM_TEMP, BenchError, run_deck, signoff_paths
+from model.plateaus import TRIM_TEMP, BenchError, read_table, run_deck, signoff_paths
 from model.trim import CODES, DEFAULT_TABLE, TARGET_V, TrimError, code_bits, load_table
 
 FORCED_VOUT_V = 1.2
@@ -68,22 +67,7 @@ def deck(header, netlist, temps):
 
 def read_steps(text, name):
     """FB at the end of each code's step, checked for settling."""
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] == "time":
-            continue
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            row = (float(fields[0]), float(fields[1]))
-        except ValueError:
-            raise BenchError(f"garbled line in {name}: {line.strip()}")
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"garbled line in {name}: {line.strip()}")
-        rows.append(row)
-    if not rows:
-        raise BenchError(f"{name} holds no waveform")
+    rows = read_table(text, name, columns=2)
     table = {}
     for code, end in zip(CODES, code_ends()):
         at_end = [fb for time, fb in rows if abs(time - end) < 1e-12]

@@ -134,8 +134,8 @@ def transient(name, temp, count):
     ]
 
 
-def read_table(text, name):
-    """Time, VOUT and bias current rows of a wrdata file."""
+def read_table(text, name, columns=3):
+    """Rows of a wrdata file, by default time, VOUT and bias current."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
@@ -145,7 +145,7 @@ def read_table(text, name):
             row = tuple(float(field) for field in fields)
         except ValueError:
             raise BenchError(f"garbled line in {name}: {line.strip()}")
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
             raise BenchError(f"garbled line in {name}: {line.strip()}")
         rows.append(row)
     if not rows:
