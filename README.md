@@ -106,7 +106,8 @@ made it.
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, KLayout, Magic and netgen, and the `signoff`
 command, which judges every figure against the specification, runs DRC, LVS and the extraction, and is a
 tool that this project needs but does not contain. Python 3 with NumPy and pytest is installed by the make
-targets where it is missing, and .ci/run installs gdstk, which the layout script uses.
+targets where it is missing, as is matplotlib for the plot targets, and .ci/run installs gdstk, which the
+layout script uses. The production trim script, model/trim.py, needs Python 3 alone.
 
 | Command | What it does |
 |---|---|
