@@ -27,8 +27,8 @@ schematics.
 ## Results
 
 The table is spec/table.md of the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of
-commit 1125776, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
-whole run took 25 min 56 s on 8 cores and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
+commit 82587f0, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
+whole run took 28 min 47 s on 8 cores and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
 core. Worst is the worst value over the corners tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C) and ff_hot (3.3 V,
 85 C), and over the 40 mismatch samples of each corner where the row has them. The last column gives the
 view. Every testbench that contains the regulator core simulates its extracted netlist, and the rectifier,
@@ -64,7 +64,7 @@ extracted core at the code that the production trim picks.
 | Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 | 1.2838 | V | ss_cold | 1.2762 | 1.2838 | missed | extracted core |
 | Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.0012283 | V | ss_cold | -0.0012283 | -0.00034182 | missed | extracted core |
 | Production trim's verification at the picked code accepts the sample (1) or rejects it (0) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | extracted core |
-| Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4747 | mV | ss_cold | 0.0012 | 0.4747 | met | extracted core |
+| Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4754 | mV | ss_cold | 0 | 0.4754 | met | extracted core |
 | Loop phase margin of the drawn regulator core from the ladder current alone up to 3 mA (extracted) | at least 45 | 61.877 | deg | ff_hot | 61.877 | 88.081 | met | extracted core |
 
 Three rows stand in signoff/pending, the load-step rows. The first-cut amplifier takes VOUT down to 1.1225 V

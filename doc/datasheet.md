@@ -124,11 +124,11 @@ time for about 2.5 us. Output capacitors other than 1 nF are not characterised.
 
 Figures come from three kinds of run, named in each table:
 
-- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 1125776. The
+- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 82587f0. The
   corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and
   ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors).
 - Model: the error model of model/, with its parameters from the model bench at each corner on the extracted
-  core, as `make model-records` ran it on commit 1125776 after the CI run.
+  core, as `make model-records` ran it on commit 1125776, whose CI run gave the same trim samples.
 - Curves: the `make curves-small-signal` and `make curves-transient` runs named under each plot, outside CI.
 
 The view is the extracted regulator core in every testbench that contains it (all but rectifier,
@@ -141,7 +141,7 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 | Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | CI, model |
 | Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
 | Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.211% | 0.287% | 1% max | CI, trim |
-| Step table error | ladder at the corner against the production table, 27 C | 0.001 mV | 0.475 mV | 0.311 mV | 0.6 mV max | CI, steps |
+| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.475 mV | 0.311 mV | 0.6 mV max | CI, steps |
 | Model against transistors | at the trimmed code, 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C | 0.106 mV | 0.084 mV | 0.157 mV | 3 mV max | CI, model |
 | Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model, `make model-records` |
 | Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model, `make model-records` |

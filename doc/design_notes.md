@@ -334,7 +334,7 @@ The startup, wakeup, quiescent and offstate testbenches select KLU too. Each sta
 
 ### CI time with the model benches
 
-The clean-clone CI run of commit 93defab took 38 min 18 s, with the model and steps benches added. The chain started only after 16.8 min, because signoff queues the runs in the order of the locked rows and the 120 trim samples come first, and it then ran 790 to 912 s of CPU time. The steps bench swept the ladder with DC operating points, which took 379 s at ff_hot and again in the ladder fault's run at the end. Three changes followed. The ladder is now stepped through its codes in a transient from uic with KLU (28 s at ff_hot, table differences within 3 uV of the DC sweep at tt once the start has had 30 us to settle). The plateau transients of the trim and model benches select KLU, which gave the same figures to 1 uV on a sample at tt and cut its sweep from 40 to 33 s of CPU time. The chain runs with a relative tolerance of 1e-3 instead of 1e-4, which gave 368 to 379 s of CPU time and the same figures within 0.003 mV (vout_error_mv 1.026, 0.907 and 0.554 at tt, ss_cold and ff_hot against 1.025, 0.91 and 0.554, ripple_mvpp 0.005, 0.013 and 0.006 against 0.005, 0.013 and 0.007, from `signoff sim` runs of a copy of the deck). A larger maximum step did not shorten the chain or the trim sweep, because the error control and not the maximum step sets most of their steps.
+The clean-clone CI run of commit 93defab took 38 min 18 s, with the model and steps benches added. The chain started only after 16.8 min, because signoff queues the runs in the order of the locked rows and the 120 trim samples come first, and it then ran 790 to 912 s of CPU time. The steps bench swept the ladder with DC operating points, which took 379 s at ff_hot and again in the ladder fault's run at the end. Three changes followed. The ladder is now stepped through its codes in a transient from uic with KLU (28 s at ff_hot, table differences within 3 uV of the DC sweep at tt once the start has had 30 us to settle). The plateau transients of the trim and model benches select KLU, which gave the same figures to 1 uV on a sample at tt and cut its sweep from 40 to 33 s of CPU time. The chain runs with a relative tolerance of 1e-3 instead of 1e-4, which gave 368 to 379 s of CPU time and the same figures within 0.003 mV (vout_error_mv 1.026, 0.907 and 0.554 at tt, ss_cold and ff_hot against 1.025, 0.91 and 0.554, ripple_mvpp 0.005, 0.013 and 0.006 against 0.005, 0.013 and 0.007, from `signoff sim` runs of a copy of the deck). A larger maximum step did not shorten the chain or the trim sweep, because the error control and not the maximum step sets most of their steps. The clean-clone CI runs of commits 1125776 and 82587f0 then took 25 min 56 s and 28 min 47 s, with the chain starting after 13.4 and 15.8 min.
 
 ### Time step at the power-good falling edge
 
@@ -344,11 +344,11 @@ At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail
 
 ### Production trim from one measurement
 
-The trim bench used to search the codes (both range ends, then the codes around the estimate), which a tester cannot afford and which left the production method untested. model/trim.py now measures VOUT once at code 0 (27 C, 2.4 V, 1 mA), predicts every code's output with the step table in model/step_table.csv, picks the nearest, and accepts the part if the output measured at that code lies within half the local step plus 0.6 mV of 1.20 V. The 0.6 mV is the step-table share of the trimmed-output budget. The trim bench calls the script on its own measurements, so the trimmed_output row tests the production method, and a project row (trim_verified) requires every sample to pass the verification. Before the change, the logs of the 120 trim samples of the clean-clone run of commit 50e1713 were read again with the table: the table's code was one that the old search had measured in every sample, and its output lay within 1.33 mV of 1.20 V against a window of 1.85 to 1.90 mV. The new bench takes two transients a sample instead of three. In the clean-clone CI run of commit 1125776 every one of the 120 samples passed the verification, and the worst trimmed error was 0.307% at tt, 0.211% at ss_cold and 0.287% at ff_hot.
+The trim bench used to search the codes (both range ends, then the codes around the estimate), which a tester cannot afford and which left the production method untested. model/trim.py now measures VOUT once at code 0 (27 C, 2.4 V, 1 mA), predicts every code's output with the step table in model/step_table.csv, picks the nearest, and accepts the part if the output measured at that code lies within half the local step plus 0.6 mV of 1.20 V. The 0.6 mV is the step-table share of the trimmed-output budget. The trim bench calls the script on its own measurements, so the trimmed_output row tests the production method, and a project row (trim_verified) requires every sample to pass the verification. Before the change, the logs of the 120 trim samples of the clean-clone run of commit 50e1713 were read again with the table: the table's code was one that the old search had measured in every sample, and its output lay within 1.33 mV of 1.20 V against a window of 1.85 to 1.90 mV. The new bench takes two transients a sample instead of three. In the clean-clone CI runs of commits 1125776 and 82587f0 every one of the 120 samples passed the verification, and the worst trimmed error was 0.307% at tt, 0.211% at ss_cold and 0.287% at ff_hot.
 
 ### Step table
 
-The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.475 mV at the output and at ff_hot by 0.311 mV (steps bench in the clean-clone CI run of commit 1125776), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current. The table was first written from a DC sweep and then again from the transient that the steps bench now uses, which moved it by at most 1.2 uV at the output. The CI run above used the earlier table.
+The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.475 mV at the output and at ff_hot by 0.311 mV (steps bench in the clean-clone CI run of commit 82587f0), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current. The table was first written from a DC sweep and then again from the transient that the steps bench now uses, which moved it by at most 1.2 uV at the output.
 
 ### Poly resistor noise
 
