@@ -16,7 +16,7 @@ deps:
 
 # sweep gm/ID tables of the hv devices
 gmid: deps
-	$(PYTHON) benches/gmid.py doc/gmid
+	$(PYTHON) sizing/gmid.py doc/gmid
 
 # draw the regulator core into build/gds
 layout:
@@ -33,7 +33,7 @@ sim: deps layout
 # redraw the datasheet plot from the last 'make sim'
 plots: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_chain.py
+	$(PYTHON) curves/plot_chain.py
 
 # write the production step table from the drawn ladder at tt
 # The steps bench writes the measured table before it compares it with the
@@ -50,19 +50,19 @@ model-records: deps layout
 
 # draw the loop-gain, supply-rejection and regulation curves of the extracted core
 curves-small-signal: deps layout
-	$(PYTHON) benches/curves_small_signal.py
+	$(PYTHON) curves/curves_small_signal.py
 
 # run the efficiency grid, load-step and wake-up waveforms and draw their plots
 curves-transient: deps layout
-	$(PYTHON) benches/curves_transient.py
+	$(PYTHON) curves/curves_transient.py
 
 # check the rectifier's efficiency from two pre-charges
 rectifier-precharge: deps
-	$(PYTHON) benches/rectifier_precharge.py
+	$(PYTHON) checks/rectifier_precharge.py
 
 # run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: deps layout
-	$(PYTHON) benches/crossings.py doc/crossings.md
+	$(PYTHON) crossings/crossings.py doc/crossings.md
 
 unit: deps
 	$(PYTHON) -m pytest -v -s tests

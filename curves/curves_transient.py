@@ -114,7 +114,7 @@ def main():
 
         # record the run for the plots
         summary = {"config": CONFIG, "commit": commit, "local_changes": changed,
-                   "command": "python3 benches/curves_transient.py",
+                   "command": "python3 curves/curves_transient.py",
                    "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
                    "wall_s": round(elapsed), "runs": results}
         with open(os.path.join(OUT, "runs.json"), "w") as handle:
@@ -133,7 +133,7 @@ def main():
 
     # draw the plots and the table
     print("curves: plotting", flush=True)
-    result = subprocess.run([sys.executable, "benches/plot_transient.py"])
+    result = subprocess.run([sys.executable, "curves/plot_transient.py"])
     if result.returncode != 0:
         sys.exit("curves: the plot script failed")
     print("curves: done", flush=True)

@@ -91,7 +91,7 @@ def main():
 
     # draw the plots and tables
     print("curves: plotting", flush=True)
-    plot = subprocess.run([sys.executable, "benches/plot_small_signal.py"])
+    plot = subprocess.run([sys.executable, "curves/plot_small_signal.py"])
     failed = [r for r in stamp["runs"] if r["exit"] != 0 or r["figures"] == 0]
     if failed or plot.returncode != 0:
         sys.exit("curves: failed: " + ", ".join(f"{r['bench']} at {r['corner']}" for r in failed)

@@ -77,7 +77,7 @@ curves.
 
 ![Coil voltage, rail and core rail in steady state at tt](doc/chain_tt.png)
 
-The plot shows the chain bench at tt from the same run, drawn by `benches/plot_chain.py` (`make plots` draws it
+The plot shows the chain bench at tt from the same run, drawn by `curves/plot_chain.py` (`make plots` draws it
 from the last `make sim`).
 
 ![Drawn regulator core](doc/regulator_core_layout.png)
@@ -131,11 +131,13 @@ signoff/pending the run ends in SIGNOFF OPEN, and every open item is printed by 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file: rectifier, bias, error_amp, pass_device, trim_ladder, regulator_core, power_good and the top level jelvreg |
-| benches/ | ngspice testbenches, the trim command bench, the crossings run and the curve runs |
+| benches/ | The testbenches that signoff runs, the trim command bench and their shared includes |
 | model/ | The error model, the production trim script (trim.py) with its step table, and the model and steps command benches |
 | layout/ | The gdstk script of the regulator core and its plot |
 | signoff/ | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| crossings/ | The configuration of the crossings run, which CI does not run |
-| curves/ | The configurations and decks of the datasheet's curves, which CI does not run |
+| crossings/ | The configuration and driver of the crossings run, which CI does not run |
+| curves/ | The configurations, decks, drivers and plot scripts of the datasheet's curves, which CI does not run |
+| checks/ | Checks outside CI: the rectifier's pre-charge run |
+| sizing/ | The gm/ID sweep of the hv devices |
 | tests/ | Unit tests, test cases and planted faults |
 | doc/ | Datasheet, design notes, design review, plots, curve tables and gm/ID tables |

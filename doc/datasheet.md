@@ -255,7 +255,7 @@ control should keep the rail near the lowest target that your bursts allow.
 
 ![Coil voltage, rail and core rail in steady state at tt](chain_tt.png)
 
-The plot shows the chain testbench at tt from the CI run, drawn by benches/plot_chain.py from its waveforms
+The plot shows the chain testbench at tt from the CI run, drawn by curves/plot_chain.py from its waveforms
 (`make plots` draws it from the last `make sim`).
 
 ### Notes on the simulations
