@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid layout layout-plot sim plots test unit pending signoff rectifier-precharge crossings step-table model-records curves-small-signal curves-transient clean
+.PHONY: all deps gmid layout layout-plot sim plots test unit pending signoff rectifier-precharge crossings pass-gate schematic-core step-table model-records curves-small-signal curves-transient clean
 
 all: test
 
@@ -63,6 +63,15 @@ rectifier-precharge: deps
 # run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: deps layout
 	$(PYTHON) crossings/crossings.py doc/crossings.md
+
+# read the pass device's gate capacitance with and without pre_layout at tt
+pass-gate:
+	signoff sim checks/checks.toml pass_gate --corner tt --out build/checks/pass_gate
+
+# run the GATE-dependent benches on the schematic core, which keeps the
+# models' overlap estimate that the extracted devices lose, outside CI
+schematic-core:
+	signoff sim signoff/jelvreg.toml loop loadstep wakeup --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/signoff/schematic-core
 
 unit: deps
 	$(PYTHON) -m pytest -v -s tests

@@ -118,6 +118,8 @@ layout script uses. The production trim script, model/trim.py, needs Python 3 al
 | `make crossings` | Runs each block's shortest testbench at the crossings of the supply, temperature and process ranges and writes doc/crossings.md (not part of CI) |
 | `make gmid` | Sweeps the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into doc/gmid/ |
 | `make rectifier-precharge` | Runs the rectifier bench from 2.9 V and 3.1 V pre-charges and checks that the efficiencies agree |
+| `make pass-gate` | Reads the pass device's gate capacitance at tt with the kit's layout estimate (pre_layout=1) and without it (pre_layout=0), as the extracted core has it (not part of CI) |
+| `make schematic-core` | Runs the loop, loadstep and wakeup testbenches on the schematic core at tt, ss_cold and ff_hot, about 15 CPU minutes (not part of CI) |
 | `make step-table` | Writes the production trim step table model/step_table.csv from the drawn ladder at tt |
 | `make model-records` | Runs the model bench at every corner and writes the code table, the model's figures, a trim yield estimate and their plots (not part of CI) |
 | `make curves-small-signal` | Runs the loop gain, supply rejection and regulation curves on the extracted core and draws their plots (not part of CI) |
@@ -137,7 +139,7 @@ signoff/pending the run ends in SIGNOFF OPEN, and every open item is printed by 
 | signoff/ | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | The configuration and driver of the crossings run, which CI does not run |
 | curves/ | The configurations, decks, drivers and plot scripts of the datasheet's curves, which CI does not run |
-| checks/ | Checks outside CI: the rectifier's pre-charge run |
+| checks/ | Checks outside CI: the rectifier's pre-charge run and the pass-gate capacitance deck |
 | sizing/ | The gm/ID sweep of the hv devices |
 | tests/ | Unit tests, test cases and planted faults |
 | doc/ | Datasheet, design notes, design review, plots, curve tables and gm/ID tables |

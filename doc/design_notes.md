@@ -415,3 +415,19 @@ The loop testbench on the extracted core (`signoff sim signoff/regulator_core.to
 | Dropout line droop (dropout testbench) | 0.0065% | 0.0065% |
 
 The GATE margin is least at 1 mA in both. The whole run of signoff/regulator_core.toml on the extracted core gives a least FB margin of 73.4 deg at ss_cold and 61.9 deg at ff_hot, and a least GATE margin of 56.5 deg at ss_cold and 50.5 deg at ff_hot. The pass gate capacitance that the loop testbench reads at 1 MHz is 0.18 to 0.25 pF lower on the extracted core, which is the likely cause of the lower GATE margin. The kit's MOS models add an estimate of the overlap and fringe capacitance of the drawn device when pre_layout=1, which the schematic uses by default, and the extracted netlist sets pre_layout=0. An AC run of the pass device alone, at a 1.84 V gate and a 1.2 V drain, gave 0.579 pF with pre_layout=1 and 0.377 pF with pre_layout=0, the same for one 24-finger device as for one-finger devices with m=24. The extraction adds only 55 fF of wiring capacitance on GATEPASS, so most of the kit's estimate is not replaced.
+
+### Pass-gate capacitance of the extracted core (D4)
+
+The kit's sg13_hv_pmos subcircuit passes its pre_layout parameter into the PSP model card. With pre_layout=0 the gate overlap length lov falls from 34.7 nm to 10.7 nm and the capacitance length offset dlq falls by 100 nm. The outer fringe term cfrw of this device is zero either way. The schematic takes the default pre_layout=1, while the extracted netlist that signoff writes gives every device pre_layout=0, and the capacitance-only extraction adds 55 fF of wiring on GATEPASS.
+
+`make pass-gate` runs checks/pass_gate.sp (`signoff sim checks/checks.toml pass_gate --corner tt`). It holds the pass device alone (w=480u l=0.5u ng=24, as in spice/pass_device.spice) at the 2.4 V rail with its drain at 1.2 V, finds the gate drive for each drain current, and reads the gate capacitance at 1 MHz with drain and source held. It simulates the kit's device model alone at tt and 27 C:
+
+| Drain current | Source-gate voltage | pre_layout=1 | pre_layout=0 | Lost |
+|---|---|---|---|---|
+| 20 uA (ladder alone) | 0.563 V | 0.584 pF | 0.380 pF | 0.204 pF |
+| 1 mA | 0.860 V | 0.858 pF | 0.596 pF | 0.263 pF |
+| 3 mA | 1.057 V | 0.894 pF | 0.624 pF | 0.271 pF |
+
+A copy of the model card, run outside the project with one term switched at a time, split the 0.204 pF at 20 uA into 0.113 pF from lov and 0.091 pF from dlq. The 55 fF of extracted wiring replaces a fifth to a quarter of the loss, so the extracted core carries 0.15 to 0.22 pF less on GATEPASS than the drawn device has, and every figure that depends on the GATE pole (loop margins, load step, wake-up) reads too good there.
+
+The extraction is the sign-off's own, so signoff/pending holds the row jelvreg-extraction:gate_overlap with a reason that starts with 'tool:', and `make schematic-core` stands in. It runs the loop, loadstep and wakeup testbenches on the schematic core at tt, ss_cold and ff_hot (`signoff sim signoff/jelvreg.toml loop loadstep wakeup --corner tt,ss_cold,ff_hot --schematic -j 2`, about 15 CPU minutes) into build/signoff/schematic-core. Of the schematic and extracted figures, the worse one is the one to quote. The target has not been run for these notes.
