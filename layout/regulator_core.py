@@ -45,6 +45,11 @@ CHANNEL_MARGIN = 1.2
 # 2 mA/um sets it, at 105 C, so the bus carries 8 mA.
 BUS = 4.0
 
+# The ladder top and Cc's plate reach VOUT on a wire of their own, which joins
+# the VOUT bus only under the pin, so the load current never flows in it. LVS
+# sees one net VOUT, because the name is the script's alone.
+SENSE = "VOUT_SENSE"
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -80,13 +85,18 @@ def via(cell, x, y, lower, upper):
 
 
 class Pin:
-    """Where a Metal2 stub starts: net, x range, y and side (+1 to the channel above, -1 below)."""
+    """Where a Metal2 stub starts: net, x range, y and side (+1 to the channel above, -1 below).
 
-    def __init__(self, net, x0, x1, y, side, fixed=False):
-        self.net, self.x0, self.x1, self.y, self.side, self.fixed = net, x0, x1, y, side, fixed
+    A bus pin carries the pass device current, so its track is drawn at bus
+    width over the bus pins alone.
+    """
+
+    def __init__(self, net, x0, x1, y, side, fixed=False, bus=False):
+        self.net, self.x0, self.x1, self.y, self.side = net, x0, x1, y, side
+        self.fixed, self.bus = fixed, bus
 
     def moved(self, dx, dy):
-        return Pin(self.net, self.x0 + dx, self.x1 + dx, self.y + dy, self.side, self.fixed)
+        return Pin(self.net, self.x0 + dx, self.x1 + dx, self.y + dy, self.side, self.fixed, self.bus)
 
 
 class Block:
@@ -194,7 +204,7 @@ def draw_mos(device, cells):
             for index in range(count):
                 y = 0.2 + index * (top - 0.4) / max(count - 1, 1)
                 box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            block.pins.append(Pin(net, x, x, top / 2, side, fixed=True))
+            block.pins.append(Pin(net, x, x, top / 2, side, fixed=True, bus=True))
     else:
         # strap sources low and drains high on Metal2
         for xs, y, net, side in [(sources, 0.3, device.source, -1),
@@ -357,11 +367,13 @@ def place_row(name, parts, gap=3.0):
     return row
 
 
-def assemble(top, rows, wide, ports):
+def assemble(top, rows, wide, ports, sense):
     """Stack rows with a routing channel above each and one below the last.
 
     Every pin runs on Metal2 to a Metal3 track of its net in the channel on its
-    side, and nets that reach more than one channel join on a Metal4 trunk.
+    side, and nets that reach more than one channel join on a Metal4 trunk. A
+    sense net (sense maps it to its port) runs apart from the port's bus and
+    joins it under the port's pin.
     """
     # line the rows up on the left
     for row in rows:
@@ -424,15 +436,30 @@ def assemble(top, rows, wide, ports):
             pin.span = (y_pin, y_track)
             taken.append((pin.net, x, low, high))
 
-    # trunks for nets in more than one channel
+    # Tap each bus in the middle of its bus pins. The port's pin is drawn there
+    # alone, and a sense net of the port joins the bus only there.
+    taps = {}
+    for (index, net), (y, width) in track_y.items():
+        bus = sorted(pin.x for _, pin in channels[index] if pin.net == net and pin.bus)
+        if bus:
+            taps[net] = (index, (bus[0] + bus[-1]) / 2, bus[0], bus[-1])
+
+    # trunks for nets in more than one channel, sense trunks first at their taps
     reach = {}
     for index, stubs in enumerate(channels):
         for _, pin in stubs:
             reach.setdefault(pin.net, {}).setdefault(index, []).append(pin.x)
     trunks = {}
     obstacles = [span for row in rows for span in row.obstacles]
+    for net, port in sense.items():
+        index, x = taps[port][:2]
+        if any(a - 0.5 < x < b + 0.5 for a, b in obstacles):
+            raise SystemExit(f"regulator_core: the sense trunk of {port} at x={x:.2f} hits an obstacle")
+        trunks[net] = (x, min(index, *reach[net]), max(index, *reach[net]))
+        for channel in reach[net]:
+            reach[net][channel].append(x)
     for net in sorted(reach, key=lambda n: -len(reach[n])):
-        if len(reach[net]) < 2:
+        if len(reach[net]) < 2 or net in trunks:
             continue
         first, last = min(reach[net]), max(reach[net])
         xs = sorted(x for positions in reach[net].values() for x in positions)
@@ -446,15 +473,25 @@ def assemble(top, rows, wide, ports):
         for index in reach[net]:
             reach[net][index].append(x)
 
-    # draw tracks, stubs and trunks
+    # draw tracks, at bus width over the bus pins only, then stubs and trunks
     for (index, net), (y, width) in track_y.items():
         xs = reach[net][index]
+        if net in taps:
+            _, _, first, last = taps[net]
+            box(top.cell, METAL3, first - STUB, y - width / 2, last + STUB, y + width / 2)
+            width = TRACK
         box(top.cell, METAL3, min(xs) - 0.4, y - width / 2, max(xs) + 0.4, y + width / 2)
     for index, stubs in enumerate(channels):
         for row_index, pin in stubs:
             y_pin, y_track = pin.span
             width = track_y[(index, pin.net)][1]
-            offsets = [0.0] if width == TRACK else [-0.3, 0.3]
+            if pin.bus:
+                count = int((width - 0.5) / 0.5) + 1
+                offsets = [(cut - (count - 1) / 2) * 0.5 for cut in range(count)]
+            elif width > TRACK and pin.net not in taps:
+                offsets = [-0.3, 0.3]
+            else:
+                offsets = [0.0]
             direction = 1 if y_track > y_pin else -1
             box(top.cell, METAL2, pin.x - STUB / 2, y_pin - 0.15 * direction,
                 pin.x + STUB / 2, y_track + (0.15 + offsets[-1]) * direction)
@@ -462,18 +499,23 @@ def assemble(top, rows, wide, ports):
                 box(top.cell, VIA2, pin.x - 0.095, y_track + offset - 0.095,
                     pin.x + 0.095, y_track + offset + 0.095)
     for net, (x, first, last) in trunks.items():
-        y_top = track_y[(first, net)][0]
-        y_bottom = track_y[(last, net)][0]
-        box(top.cell, METAL4, x - TRUNK / 2, y_bottom - 0.2, x + TRUNK / 2, y_top + 0.2)
-        for index in reach[net]:
-            y = track_y[(index, net)][0]
+        cuts = [track_y[(index, net)][0] for index in reach[net]]
+        if net in sense:
+            y = track_y[(taps[sense[net]][0], sense[net])][0]
+            cuts += [y - 0.3, y + 0.3]
+        box(top.cell, METAL4, x - TRUNK / 2, min(cuts) - 0.2, x + TRUNK / 2, max(cuts) + 0.2)
+        for y in cuts:
             box(top.cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    # label the ports on their tracks
+    # label the ports, on their bus taps or else along their tracks
     for port in ports:
-        # the widest track first, so that VRECT and VOUT are labelled on their buses
-        where = sorted((-track_y[(index, net)][1], index) for index, net in track_y if net == port)
-        where = [index for _, index in where]
+        if port in taps:
+            index, x = taps[port][:2]
+            y, width = track_y[(index, port)]
+            box(top.cell, METAL3_PIN, x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+            top.cell.add(gdstk.Label(port, (x, y), layer=30, texttype=2))
+            continue
+        where = [index for index, net in track_y if net == port]
         if not where:
             raise SystemExit(f"regulator_core: port {port} has no track")
         y, width = track_y[(where[0], port)]
@@ -484,7 +526,7 @@ def assemble(top, rows, wide, ports):
     # stop on a net with a single pin, which would be an open
     for net, where in reach.items():
         count = sum(len(xs) for xs in where.values()) - (len(where) if net in trunks else 0)
-        if count < 2 and net not in ports:
+        if count < 2 and net not in ports and net not in sense:
             raise SystemExit(f"regulator_core: net {net} has only one pin")
 
 
@@ -562,15 +604,15 @@ def amplifier_resistors():
 
 
 # trim ladder
-def ladder():
-    """Equal rppd units in series order, with the trim taps and two dummies at each end."""
-    stages = [("VOUT", "_UPPER1", 1)]
+def ladder(top):
+    """Equal rppd units in series order from top, with the trim taps and two dummies at each end."""
+    stages = [(top, "_UPPER1", 1)]
     stages += [(f"_UPPER{index}", f"_UPPER{index + 1}", 1) for index in range(1, 26)]
     stages += [("_UPPER26", "_UPPEREND", 1), ("_UPPEREND", "FB", 8), ("FB", "_LOWER1", 1)]
     stages += [(f"_LOWER{index}", f"_LOWER{index + 1}", 1) for index in range(1, 24)]
     stages += [("_LOWER24", "TAP4", 1), ("TAP4", "_SEGMENT4MID", 1), ("_SEGMENT4MID", "TAP3", 1),
                ("TAP3", "TAP2", 1), ("TAP2", "TAP1", 2), ("TAP1", "TAP0", 4), ("TAP0", "VSS", 8)]
-    units = [Resistor("rppd", 2, 8.5, "VOUT", "VOUT") for _ in range(2)]
+    units = [Resistor("rppd", 2, 8.5, top, top) for _ in range(2)]
     upward = True
     for start, end, count in stages:
         for _ in range(count):
@@ -599,7 +641,7 @@ def main():
     passing = Mos("XMPASS", "p", "VOUT", "GATEPASS", "VRECT", 480, 0.5, 24, stripes=True)
     inverter = Mos("XMINVP", "p", "MSBON", "TRIM4", "VOUT", 1, 0.5, 1)
     resistors = amplifier_resistors()
-    units = ladder()
+    units = ladder(SENSE)
     kit("cmim", w=microns(45), l=microns(45))
     cells = kit_cells(list(KIT.values()))
 
@@ -617,12 +659,12 @@ def main():
     # ladder row, then the amplifier resistors and Cc
     row_ladder = place_row("row_ladder", [draw_resistors("ladder", units, cells)])
     row_passive = place_row("row_passive", [draw_resistors("amplifier_resistors", resistors, cells),
-                                            draw_capacitor("cc", "CC", "VOUT", 45.0, cells)], gap=6.0)
+                                            draw_capacitor("cc", "CC", SENSE, 45.0, cells)], gap=6.0)
 
     top = Block("regulator_core")
     print("regulator_core: routing")
     assemble(top, [row_pmos, row_nmos, row_ladder, row_passive],
-             {(0, "VOUT"): BUS, (1, "VRECT"): BUS}, PORTS)
+             {(0, "VOUT"): BUS, (1, "VRECT"): BUS}, PORTS, {SENSE: "VOUT"})
 
     library = gdstk.Library("regulator_core", unit=1e-6, precision=1e-9)
     library.add(top.cell, *top.cell.dependencies(True))

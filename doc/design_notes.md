@@ -375,17 +375,45 @@ The regulator core is drawn by layout/regulator_core.py, which takes the kit's K
 
 The input pair is eight two-finger units in the order ABBAABBA, the folding sinks are ABBA and the mirror loads ABBAABBAABBA, each with a dummy unit at both ends. Every pin runs on Metal2 to a Metal3 track of its net in the channel on its side, and nets that reach more than one channel join on a vertical Metal4 trunk. A device added to the error amplifier goes into the list of its well in the script, and its nets are routed with the rest. Long resistors are drawn as straight segments, which LVS merges back into the schematic's single device.
 
-The pass device (24 fingers of 20 um) has a Metal2 strap along each source and drain finger, with a Via1 every 0.5 um, and each finger has its own Metal2 stub into a 4 um Metal3 bus (VOUT above the row, VRECT below it). The VRECT and VOUT ports are labelled on these buses. The SG13G2 Process Specification (Section 2.15, Maximum Current Densities) gives the limits below, for 11 years at 105 C, so they hold with margin at 85 C.
+The pass device (24 fingers of 20 um) has a Metal2 strap along each source and drain finger, with a Via1 every 0.5 um, and each finger has its own Metal2 stub into a Metal3 bus, VOUT above the row and VRECT below it. Each stub lands on its bus through a column of eight Via2. A bus is 4 um wide over the pass device's stubs alone (x = 3.4 to 23.4 um for VOUT, 2.6 to 24.3 um for VRECT) and continues as a 0.4 um track to the few small devices that share its net, such as the MSB inverter pMOS on VOUT and the amplifier wells on VRECT. The VOUT and VRECT pins are each drawn once, as a 4 um square in the middle of the pass device's stubs (x = 13.4 um), and the load and the rail must connect there. The sense trunk below crosses the VRECT pin on Metal4, so a via stack from above must land on the pin beside it.
+
+The ladder top and the bottom plate of Cc reach VOUT through a sense wire of their own, a Metal4 trunk at x = 13.4 um that joins the VOUT bus only under the pin, through two Via3. The load current therefore never flows in the wire that the loop senses. The script routes the sense wire under its own name, VOUT_SENSE, but it labels nothing with that name, so the extraction and LVS see a single net VOUT, as in the schematic. The pins are placed by the pass device's bus stubs and not by row positions, so devices added to the amplifier's well lists, such as a load-step fast path, move neither the pins nor the sense tap.
+
+The SG13G2 Process Specification (Section 2.15, Maximum Current Densities) gives the limits below, for 11 years at 105 C, so they hold with margin at 85 C.
 
 | Layer | Limit | Load at 3 mA |
 |---|---|---|
-| Metal3 bus (2 mA/um) | 8 mA for the 4 um bus | 3 mA |
+| Metal3 bus (2 mA/um) | 8 mA for the 4 um bus | 3 mA at the pin, 1.5 mA on either side |
 | Metal2 stub, 0.3 um wide (0.6 mA for 0.2 to 0.3 um) | 0.6 mA | 0.25 mA (3 mA over 12 drain fingers) |
-| Via2 (0.4 mA each), two per stub | 0.8 mA | 0.25 mA |
-| Via1 (0.4 mA each), about 40 per finger | 16 mA | 0.25 mA |
-| Contact (0.3 mA each), about 50 per finger | 15 mA | 0.25 mA |
+| Via2 (0.4 mA each), eight per stub | 3.2 mA | 0.25 mA |
+| Via1 (0.4 mA each), 40 per finger | 16 mA | 0.25 mA |
+| Contact (0.3 mA each), 58 per finger | 17 mA | 0.25 mA |
+| Metal4 sense trunk, 0.4 um wide (2 mA/um) | 0.8 mA | 20 uA (ladder) |
+| Via3 (0.4 mA each), two at the tap | 0.8 mA | 20 uA (ladder) |
 
 The Metal3 rule of 2 mA/um sets the bus width, which must be at least 1.5 um for 3 mA.
+
+### Wiring drops at 3 mA
+
+The extraction is capacitance only, so the resistive drops of the drawn wiring are worked out here by hand from the geometry that `make layout` draws. None of them is simulated. The SG13G2 Process Specification gives the sheet and via resistances below (Section 2.13, Resistances, Line Width Deltas, Temperature Coefficients, and Section 2.14, Contact & Via Resistances). The worst case takes the maximum at 27 C and raises the metals by their temperature coefficient to 85 C. No temperature coefficient is given for the vias.
+
+| Layer | Target, 27 C | Maximum, 27 C | Maximum, 85 C |
+|---|---|---|---|
+| Metal2, Metal3, Metal4 | 88 mohm/sq | 103 mohm/sq | 124 mohm/sq (TC1 3500 ppm/K) |
+| Via1, Via2, Via3 | 9 ohm per cut | 20 ohm per cut | 20 ohm per cut |
+| Contact on pSD-Activ | 17 ohm per cut | 22 ohm per cut | 22 ohm per cut |
+
+Each interior drain or source finger carries 0.25 mA. Its Metal2 strap collects the current evenly over the 19.9 um finger, which counts as half its length, and the stub then runs 5.2 um (drain) or 10.0 um (source) to the first Via2 on its bus. The bus carries the current of six stubs on either side into the pin, 7.9 mA um in all. The Metal1 under each strap is left out, which errs on the safe side.
+
+| Path | Typical | Worst |
+|---|---|---|
+| Drain finger to the VOUT pin (contacts, Via1, 50.5 squares of Metal2, eight Via2, bus) | 1.7 mV | 2.7 mV |
+| VRECT pin to a source finger (59 contacts, 66.5 squares of Metal2, the rest as above) | 2.0 mV | 3.1 mV |
+| of which the VRECT bus itself | 0.17 mV | 0.25 mV |
+| VOUT pin centre to its edge, 1.5 mA over half the 4 um square | 0.07 mV | 0.09 mV |
+| Sense wire at the ladder's 20 uA (two Via3, 248 squares of Metal4, Via3, 27 squares of Metal3, Via2, 6 squares of Metal2, Via1) | 1.1 mV | 2.1 mV |
+
+The drain and source drops, 3.7 mV typical and 5.8 mV worst in all, come out of the dropout headroom, inside the loop. At the pin, only the bus between the sense tap and the point where the load lands is left, which is at most 0.09 mV at 3 mA, or 0.03 mV/mA of load regulation. Before the sense wire, the pin ran along the whole 271 um VOUT bus, and the drop from the ladder tap to its far end was 17 to 20 mV. The ladder's own current through the sense wire raises VOUT by a fixed 1.1 to 2.1 mV at every code and load. The production trim measures VOUT at the pin, so it removes this offset with the rest of the code-0 error. Its metal part drifts by about 0.15 mV from 0 to 85 C.
 
 ### Estimated wire loads in LVS
 
