@@ -111,15 +111,22 @@ def step_v(table, code):
     return max(steps) * TARGET_V
 
 
+def code0_range(table, target=TARGET_V):
+    """Lowest and highest output at code 0 that the end codes bring within half their step of the target."""
+    low = (target - step_v(table, CODES[-1]) / 2) / table[CODES[-1]]
+    high = (target + step_v(table, CODES[0]) / 2) / table[CODES[0]]
+    return low, high
+
+
 def pick_code(vout_code0, table, target=TARGET_V):
     """Code whose predicted output lies nearest the target."""
-    predicted = {code: vout_code0 * ratio for code, ratio in table.items()}
-    low, high = predicted[CODES[0]], predicted[CODES[-1]]
-    if not low - step_v(table, CODES[0]) / 2 <= target <= high + step_v(table, CODES[-1]) / 2:
+    low, high = code0_range(table, target)
+    if not low <= vout_code0 <= high:
         raise TrimError(
             f"code 0 output of {vout_code0:.6f} V cannot be trimmed to {target} V "
-            f"(the codes reach {low:.6f} to {high:.6f} V)"
+            f"(the script accepts {low:.6f} to {high:.6f} V at code 0)"
         )
+    predicted = {code: vout_code0 * ratio for code, ratio in table.items()}
     return min(CODES, key=lambda code: (abs(predicted[code] - target), code))
 
 

@@ -1,6 +1,8 @@
 """Production trim script."""
 
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -12,6 +14,7 @@ SCRIPT = os.path.join(ROOT, "model", "trim.py")
 sys.path.insert(0, ROOT)
 from model import trim  # noqa: E402
 
+DATASHEET = os.path.join(ROOT, "doc", "datasheet.md")
 UNIFORM = os.path.join(CASES, "step_table_uniform.csv")
 REVERSED = os.path.join(CASES, "step_table_uniform_reversed.csv")
 
@@ -82,6 +85,55 @@ def test_bad_table_fails():
     print("\n  checks: a table without code 7 is refused")
     status, stdout, stderr = run(["--table", os.path.join(CASES, "step_table_missing_code.csv"), "pick", os.path.join(CASES, "measurement_mid.txt")])
     assert status == 2 and "code =" not in stdout and "lacks codes 7" in stderr
+
+
+def test_code0_range_known_answer():
+    table = trim.load_table(UNIFORM)
+    low, high = trim.code0_range(table)
+    print(f"\n  checks: with 2.4 mV steps the script accepts {low:.6f} to {high:.6f} V at code 0")
+    assert low == pytest.approx((1.2 - 0.0012) / 1.030, abs=1e-9)
+    assert high == pytest.approx((1.2 + 0.0012) / 0.968, abs=1e-9)
+
+
+def quoted_code0_range():
+    """VOUT range at code 0 that the datasheet says the production trim accepts."""
+    with open(DATASHEET) as handle:
+        text = " ".join(handle.read().split())
+    quotes = re.findall(r"accepts VOUT at code 0 from (\d\.\d+) to (\d\.\d+) V", text)
+    assert len(quotes) == 1, f"the datasheet quotes the accepted range {len(quotes)} times"
+    return quotes[0]
+
+
+def test_datasheet_quotes_the_script_range():
+    low, high = trim.code0_range(trim.load_table())
+    quoted = quoted_code0_range()
+    digits = len(quoted[0].split(".")[1])
+    inward = (math.ceil(low * 10**digits) / 10**digits, math.floor(high * 10**digits) / 10**digits)
+    print(f"\n  checks: the datasheet's {quoted[0]} to {quoted[1]} V is the script's {low:.6f} to {high:.6f} V rounded inward")
+    assert len(quoted[1].split(".")[1]) == digits
+    assert (float(quoted[0]), float(quoted[1])) == pytest.approx(inward, abs=1e-12)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_quoted_range_ends(tmp_path, end):
+    table = trim.load_table()
+    quoted = quoted_code0_range()
+    unit = 10.0 ** -len(quoted[0].split(".")[1])
+    inside = float(quoted[0] if end == "low" else quoted[1])
+    outside = inside - unit if end == "low" else inside + unit
+    code = trim.CODES[-1] if end == "low" else trim.CODES[0]
+    print(f"\n  checks: {inside:.4f} V at code 0 gives code {code:+d} and verifies, {outside:.4f} V exits 2")
+    path = tmp_path / "vout.txt"
+    path.write_text(f"{inside:.9f}\n")
+    status, stdout, stderr = run(["pick", str(path)])
+    assert status == 0, stderr
+    assert printed_code(stdout) == code
+    path.write_text(f"{inside * table[code]:.9f}\n")
+    status, stdout, stderr = run(["verify", str(code), str(path)])
+    assert status == 0 and "verify = pass" in stdout, stdout + stderr
+    path.write_text(f"{outside:.9f}\n")
+    status, stdout, stderr = run(["pick", str(path)])
+    assert status == 2 and "code =" not in stdout and "cannot be trimmed" in stderr
 
 
 def test_untrimmable_output_fails():

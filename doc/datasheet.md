@@ -82,8 +82,10 @@ The production trim uses one measurement and one check, with the script model/tr
    `python3 model/trim.py verify CODE FILE`. It exits 0 and prints `verify = pass` if the output lies within
    half the local step plus 0.6 mV of 1.20 V, and exits 1 with `verify = reject` otherwise.
 
-The script exits 2 with an error, and prints no code, for a missing, empty, non-numeric or out-of-range
-measurement (outside 0.9 to 1.5 V), or for a code 0 output that no code can bring to 1.20 V. The step table
+The production trim accepts VOUT at code 0 from 1.1593 to 1.2397 V. At these ends code +15 or code -16
+still brings the output within half its own step of 1.20 V. A part outside this range cannot be trimmed,
+and pick exits 2 with an error and prints no code. The script also exits 2, and prints no code or verdict,
+for a missing, empty, non-numeric or out-of-range measurement (outside 0.9 to 1.5 V). The step table
 is model/step_table.csv, the ratio of VOUT at each code to VOUT at code 0, taken from the ladder alone in the
 extracted core at tt and 27 C (`make step-table`):
 
@@ -151,7 +153,7 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 Over 100,000 model parts per corner, drawn with the spread of the CI run's 40 trim samples, every part at tt
 and ss_cold trims to within 1%, and at ff_hot 99,999 do and one is rejected by the verification
 (`make model-records`, doc/curves/trim_yield.csv). The untrimmed error of a part is set by mismatch. Its sigma is about 7.9 mV (0.66%), so 3 sigma (24 mV) lies
-well within the trim range of -37 to +41 mV. The model's output drift comes from the trim switches, whose
+well within the range of VOUT at code 0 that the production trim accepts (see Trim). The model's output drift comes from the trim switches, whose
 resistance rises with temperature while the rppd ladder ratio does not move. The line and load regulation at
 the other temperatures and loads are in doc/curves/line_load.csv, from the curves run, and agree with the
 model within 0.002 mV/V and 0.002 mV/mA at 27 C.
