@@ -6,23 +6,21 @@ import os
 import sys
 
 from model import ladder
+from model.comparison import COMPARE_TEMPS, calibration_points, check_apart, classes, describe, difference_mv, plan
 from model.error_model import ErrorModel, integrate_noise, thermal_density
 from model.plateaus import (
     LOADS,
     RAILS,
-    SWEEP_POINTS,
     TEMPS,
     TRIM_LOAD,
     TRIM_RAIL,
     TRIM_TEMP,
     BenchError,
-    describe,
     run_deck,
     run_plateaus,
     signoff_paths,
-    sweep_point,
 )
-from model.trim import TARGET_V, TrimError, load_table
+from model.trim import CODES, TARGET_V, TrimError, load_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOISE_LOAD = 1e-3
@@ -166,9 +164,13 @@ def main():
     # check that the poly resistors make thermal noise
     check_resistor_noise(header, work, temp)
 
-    # measure the ladder alone at every code
-    gains, seconds = ladder.measure(header, netlist, work, TEMPS)
+    # measure the ladder alone at every code, with VOUT and the trim pins at that code's own output
+    levels = {code: TARGET_V * ratio for code, ratio in table.items()}
+    gains, seconds = ladder.measure(header, netlist, work, TEMPS, levels)
     print(f"ladder: {seconds:.1f} s CPU, VOUT/FB at code 0 " + ", ".join(f"{gains[t][0]:.6f} at {t} C" for t in TEMPS), flush=True)
+    ratios = ladder.ratios(gains[TRIM_TEMP])
+    moved = max(CODES, key=lambda code: abs(ratios[code] - table[code]))
+    print(f"  ratio against the step table at {TRIM_TEMP} C: largest difference {(ratios[moved] - table[moved]) * TARGET_V * 1e3:+.3f} mV at code {moved:+d}", flush=True)
 
     # measure offset, line and load at code 0 in the closed loop
     plateaus = [(0, point_rail, point_load) for point_rail, point_load in CODE0_POINTS]
@@ -191,19 +193,24 @@ def main():
     print(f"untrimmed_error_pct = {abs(untrimmed - TARGET_V) / TARGET_V * 100:.4f}")
     print(f"trim_code = {code}")
 
-    # run the transistors at that code over the rail, load and temperature ends
-    plateaus = [(code, *sweep_point(step)) for step in range(SWEEP_POINTS)]
-    values, seconds = run_plateaus(header, netlist, work, "trimmed", plateaus, TEMPS)
-    print(f"code {code} closed loop: {seconds:.1f} s CPU", flush=True)
+    # run the transistors at that code and at the spread codes, on points that calibration did not run
+    plateaus = plan(code)
+    compared = [(*plateau, t) for t in COMPARE_TEMPS for plateau in plateaus]
+    check_apart(compared, calibration_points(CODE0_POINTS))
+    values, seconds = run_plateaus(header, netlist, work, "compare", plateaus, COMPARE_TEMPS)
+    codes = ", ".join(f"{point_code:+d}" for point_code in sorted({plateau[0] for plateau in plateaus}))
+    temps = ", ".join(f"{t} C" for t in COMPARE_TEMPS)
+    print(f"comparison: {len(compared)} points at codes {codes} and {temps}, {seconds:.1f} s CPU", flush=True)
     comparison = []
-    for t in TEMPS:
-        for step in range(SWEEP_POINTS):
-            point_rail, point_load = sweep_point(step)
-            predicted = model.vout(code, point_rail, point_load, t)
-            comparison.append((f"t{t}_{step}", predicted, values[t][step]))
-    worst = max(comparison, key=lambda row: abs(row[1] - row[2]))
-    print(f"largest difference at {describe(worst[0])}: model {worst[1]:.6f} V, transistors {worst[2]:.6f} V", flush=True)
-    trimmed_error = max(abs(row[2] - TARGET_V) for row in comparison)
+    for t in COMPARE_TEMPS:
+        for plateau, vout in zip(plateaus, values[t]):
+            point = (*plateau, t)
+            comparison.append((point, model.vout(*point), vout))
+    worst = classes(comparison)
+    for name, heading in (("spread", "at the spread codes"), ("off_grid", "off the calibration grid"), ("all", "of all points")):
+        point, predicted, vout = worst[name]
+        print(f"largest difference {heading} at {describe(point)}: model {predicted:.6f} V, transistors {vout:.6f} V", flush=True)
+    trimmed_error = max(abs(vout - TARGET_V) for point, _, vout in comparison if point[0] == code)
 
     # estimate the output noise at the corner's rail and temperature
     spectrum = output_noise(header, netlist, work, rail, temp)
@@ -222,14 +229,16 @@ def main():
                 "gains": {str(t): {str(c): g for c, g in gains[t].items()} for t in TEMPS},
                 "code0": {str(t): [[r, l, v] for (r, l), v in code0[t].items()] for t in TEMPS},
                 "trim_code": code,
-                "comparison": comparison,
+                "comparison": [[describe(point), predicted, measured] for point, predicted, measured in comparison],
                 "noise": spectrum,
             },
             handle,
             indent=1,
         )
     print(f"trimmed_error_mv = {trimmed_error * 1e3:.4f}")
-    print(f"agreement_mv = {abs(worst[1] - worst[2]) * 1e3:.4f}")
+    print(f"spread_code_mv = {difference_mv(worst['spread']):.4f}")
+    print(f"off_grid_mv = {difference_mv(worst['off_grid']):.4f}")
+    print(f"agreement_mv = {difference_mv(worst['all']):.4f}")
 
 
 if __name__ == "__main__":

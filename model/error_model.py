@@ -5,12 +5,16 @@ The regulated output at trim code k, rail V_R, load I_L and temperature T is
     V_OUT = G(k, T) * (V_REF + V_os(T) + dV_line(V_R, T) + dV_load(I_L, T))
 
 G is the ladder gain VOUT/FB, measured with the ladder alone, so it holds the
-segment ratios and the switch resistances. V_os is the offset at FB at the
-trim point (code 0, 2.4 V, 1 mA), systematic and random together. dV_line and
-dV_load are the changes at FB from the trim point's rail and load, measured in
-the closed loop at code 0 and taken as piecewise linear between the measured
-rails and loads. Temperature enters through G, V_os, dV_line and dV_load, each
-measured at 0, 27 and 85 C and interpolated linearly between.
+segment ratios and the switch resistances. Each code's gain is taken with VOUT
+and the high trim pins at that code's own output (1.20 V times its step-table
+ratio), because the switch gates sit at VOUT and their on-resistance follows
+it. Taken at 1.20 V for every code, G put the output 0.57 mV too low at code
++15 (tt, 27 C). V_os is the offset at FB at the trim point (code 0, 2.4 V,
+1 mA), systematic and random together. dV_line and dV_load are the changes at
+FB from the trim point's rail and load, measured in the closed loop at code 0
+and taken as piecewise linear between the measured rails and loads.
+Temperature enters through G, V_os, dV_line and dV_load, each measured at 0,
+27 and 85 C and interpolated linearly between.
 
 The model leaves out: the interaction of rail and load (each is measured with
 the other at the trim point), the change of the loop gain with the code (the
@@ -47,7 +51,7 @@ class ErrorModel:
     def __init__(self, vref, gains, trim_rail, trim_load, code0):
         """Parameters from the ladder and the closed loop at code 0.
 
-        gains: {temp: {code: VOUT/FB}} of the ladder alone.
+        gains: {temp: {code: VOUT/FB}} of the ladder alone, each code at its own output.
         code0: {temp: {(rail, load): VOUT}} of the closed loop at code 0, which
         must hold the trim point and rails and loads that share it.
         """

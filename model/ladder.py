@@ -21,19 +21,37 @@ def code_ends():
     return [START_S + (index + 1) * STEP_S for index in range(len(CODES))]
 
 
-def pin_source(bit):
-    """PWL source that holds one trim pin at 0 V or VOUT for each code in turn."""
-    corners = [(0.0, 0.0)]
-    level = 0.0
-    for code, end in zip(CODES, [START_S] + code_ends()):
-        new = FORCED_VOUT_V * code_bits(code)[4 - bit]
-        corners += [(end, level), (end + EDGE_S, new)]
-        level = new
+def staircase(values, initial):
+    """PWL that holds one value a code, with 10 ns edges at the code ends."""
+    corners = [(0.0, initial)]
+    level = initial
+    for value, end in zip(values, [START_S] + code_ends()):
+        corners += [(end, level), (end + EDGE_S, value)]
+        level = value
     corners.append((code_ends()[-1], level))
-    return f"vtrim{bit} T{bit} 0 pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def deck(header, netlist, temps):
+def forced_level(code, levels=None):
+    return FORCED_VOUT_V if levels is None else levels[code]
+
+
+def pin_source(bit, levels=None):
+    """Trim pin held low or at the forced VOUT for each code in turn."""
+    values = [forced_level(code, levels) * code_bits(code)[4 - bit] for code in CODES]
+    return f"vtrim{bit} T{bit} 0 " + staircase(values, 0.0)
+
+
+def output_source(levels=None):
+    """VOUT forced at 1.2 V, or at each code's own level in step with the trim pins."""
+    if levels is None:
+        return f"vout VOUT 0 {FORCED_VOUT_V}"
+    # Start at the first code's level, because after a 37 mV step of VOUT at
+    # that code's edge FB did not settle within its step at ff_hot and 85 C.
+    return "vout VOUT 0 " + staircase([levels[code] for code in CODES], levels[CODES[0]])
+
+
+def deck(header, netlist, temps, levels=None):
     """Ladder of the core alone: amplifier disabled, pass device off and VOUT forced."""
     lines = [
         "* trim ladder alone",
@@ -45,7 +63,7 @@ def deck(header, netlist, temps):
         ".option klu",
         "",
         "vrail VRECT 0 {vdd}",
-        f"vout VOUT 0 {FORCED_VOUT_V}",
+        output_source(levels),
         "vref VREFSOURCE 0 {vref}",
         "rref VREFSOURCE VREF 1k",
         "ren EN 0 10k",
@@ -54,7 +72,7 @@ def deck(header, netlist, temps):
         "",
         "* step the trim pins through every code",
     ]
-    lines += [pin_source(bit) for bit in (4, 3, 2, 1, 0)]
+    lines += [pin_source(bit, levels) for bit in (4, 3, 2, 1, 0)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     for temp in temps:
         lines += [
@@ -82,9 +100,11 @@ def read_steps(text, name):
     return table
 
 
-def measure(header, netlist, work, temps):
-    """Ladder gain VOUT/FB at every code, for each temperature."""
-    seconds = run_deck(deck(header, netlist, temps), work, "ladder")
+def measure(header, netlist, work, temps, levels=None):
+    """Ladder gain VOUT/FB at every code, for each temperature, with VOUT at 1.2 V or at the given level of each code."""
+    if levels is not None and sorted(levels) != list(CODES):
+        raise BenchError("a forced VOUT level is needed for every code")
+    seconds = run_deck(deck(header, netlist, temps, levels), work, "ladder")
     gains = {}
     for temp in temps:
         path = os.path.join(work, f"ladder_t{temp}.dat")
@@ -92,7 +112,7 @@ def measure(header, netlist, work, temps):
             raise BenchError(f"ngspice wrote no ladder_t{temp}.dat, see ladder.log")
         with open(path) as handle:
             feedback = read_steps(handle.read(), f"ladder_t{temp}.dat")
-        gains[temp] = {code: FORCED_VOUT_V / fb for code, fb in feedback.items()}
+        gains[temp] = {code: forced_level(code, levels) / fb for code, fb in feedback.items()}
     return gains, seconds
 
 

@@ -7,8 +7,8 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import ladder  # noqa: E402
-from model.bench import read_spectrum  # noqa: E402
+from model import comparison, ladder  # noqa: E402
+from model.bench import CODE0_POINTS, read_spectrum  # noqa: E402
 from model.error_model import ErrorModel, integrate_noise, interpolate, thermal_density  # noqa: E402
 from model.plateaus import BenchError  # noqa: E402
 from model.trim import CODES  # noqa: E402
@@ -143,3 +143,135 @@ def test_read_spectrum_missing_or_garbled_fails(tmp_path, text):
     print(f"\n  checks: noise file {text.strip()[:24]!r} fails")
     with pytest.raises(BenchError):
         read_spectrum(str(path))
+
+
+def pwl_value(source, time):
+    """Value of a PWL source line at a time."""
+    numbers = [float(field) for field in source.split("pwl(")[1].rstrip(")").split()]
+    corners = list(zip(numbers[::2], numbers[1::2]))
+    return [value for at, value in corners if at <= time][-1]
+
+
+def test_ladder_levels_follow_the_code():
+    levels = {code: 1.2 * (1 + 0.002 * code) for code in CODES}
+    output = ladder.output_source(levels)
+    msb = ladder.pin_source(4, levels)
+    bit3 = ladder.pin_source(3, levels)
+    print("\n  checks: VOUT and the high trim pins sit at each code's own level at the end of its step")
+    for code, end in zip(CODES, ladder.code_ends()):
+        assert pwl_value(output, end) == pytest.approx(levels[code])
+        assert pwl_value(msb, end) == pytest.approx(levels[code] if code < 0 else 0.0)
+        assert pwl_value(bit3, end) == pytest.approx(levels[code] if code & 8 else 0.0)
+    assert pwl_value(output, 0.0) == pwl_value(output, ladder.START_S) == pytest.approx(1.2 * 0.968)
+    assert pwl_value(output, ladder.code_ends()[-1]) == pytest.approx(1.2 * 1.03)
+
+
+def test_ladder_without_levels_forces_1v2():
+    print("\n  checks: without levels VOUT is a fixed 1.2 V source and code -1 drives every pin to 1.2 V")
+    assert ladder.output_source() == "vout VOUT 0 1.2"
+    end = ladder.code_ends()[CODES.index(-1)]
+    assert [pwl_value(ladder.pin_source(bit), end) for bit in (4, 3, 2, 1, 0)] == [1.2] * 5
+
+
+def test_ladder_levels_missing_a_code_fail():
+    levels = {code: 1.2 for code in CODES if code != 7}
+    print("\n  checks: forced levels without code 7 fail before any simulation")
+    with pytest.raises(BenchError, match="every code"):
+        ladder.measure("header", "netlist", "/nonexistent", [27], levels)
+
+
+def test_off_grid_known_answers():
+    print("\n  checks: 50 C, 2.0 V and 2 mA are off the calibration grid, its own rails, loads and temperatures are not")
+    assert not comparison.off_grid((0, 2.4, 1e-3, 27))
+    assert not comparison.off_grid((15, 1.8, 3e-3, 85))
+    assert comparison.off_grid((0, 2.4, 1e-3, 50))
+    assert comparison.off_grid((0, 2.0, 1e-3, 27))
+    assert comparison.off_grid((0, 2.4, 2e-3, 0))
+
+
+@pytest.mark.parametrize("trim_code", [-1, 0, -8, 15])
+def test_plan_stays_apart_from_calibration(trim_code):
+    plateaus = comparison.plan(trim_code)
+    compared = [(*plateau, temp) for temp in comparison.COMPARE_TEMPS for plateau in plateaus]
+    codes = {plateau[0] for plateau in plateaus}
+    print(f"\n  checks: trimmed code {trim_code:+d} and the spread codes are compared, none at a calibration run")
+    assert codes == {trim_code, -16, -8, 8, 15}
+    comparison.check_apart(compared, comparison.calibration_points(CODE0_POINTS))
+    for code in comparison.SPREAD_CODES:
+        assert any(comparison.off_grid(point) for point in compared if point[0] == code and point[3] != 50)
+    assert any(comparison.off_grid(point) for point in compared if point[0] == trim_code and point[3] != 50)
+    assert len(plateaus) == 18
+    if trim_code not in comparison.SPREAD_CODES:
+        assert len(set(plateaus)) == 18
+
+
+def test_plan_rail_steps():
+    plateaus = comparison.plan(-1)
+    steps = [(after[1] - before[1], after[2]) for before, after in zip(plateaus, plateaus[1:])]
+    print("\n  checks: no rail step of the comparison exceeds 0.9 V, and none into no load exceeds 0.5 V")
+    assert max(abs(step) for step, _ in steps) <= 0.9 + 1e-9
+    assert max(step for step, load in steps if load == 0) <= 0.5 + 1e-9
+
+
+def test_calibration_run_among_compared_fails():
+    calibration = comparison.calibration_points(CODE0_POINTS)
+    compared = [(8, 2.4, 1e-3, 27), (0, 1.8, 1e-3, 85)]
+    print("\n  checks: a compared point that is the code 0 run at 85 C, 1.8 V, 1 mA fails")
+    assert (0, 1.8, 1e-3, 85) in calibration and len(calibration) == 15
+    with pytest.raises(BenchError, match="calibration runs"):
+        comparison.check_apart(compared, calibration)
+
+
+def test_difference_is_absolute():
+    print("\n  checks: model 1.2000 V against 1.2015 V and the reverse both read 1.5 mV")
+    assert comparison.difference_mv(((0, 2.4, 1e-3, 27), 1.2, 1.2015)) == pytest.approx(1.5)
+    assert comparison.difference_mv(((0, 2.4, 1e-3, 27), 1.2015, 1.2)) == pytest.approx(1.5)
+
+
+def test_worst_either_order_and_sign():
+    small = ((8, 2.4, 1e-3, 27), 1.2200, 1.2205)
+    large = ((-16, 3.3, 0.0, 85), 1.1640, 1.1620)
+    print("\n  checks: the 2.0 mV row beats the 0.5 mV row in both orders, also when its sign is negative")
+    assert comparison.worst([small, large]) is large
+    assert comparison.worst([large, small]) is large
+    tie = ((15, 1.8, 3e-3, 0), 1.2400, 1.2380)
+    assert comparison.worst([large, tie]) is large
+    with pytest.raises(BenchError):
+        comparison.worst([])
+
+
+def test_classes_keep_their_own_points():
+    rows = [
+        ((-1, 1.8, 3e-3, 27), 1.1990, 1.2010),
+        ((15, 2.4, 1e-3, 27), 1.2420, 1.2425),
+        ((-1, 2.0, 2e-3, 50), 1.1990, 1.1998),
+    ]
+    print("\n  checks: 2.0 mV at the trimmed code counts only in all, 0.5 mV is the spread worst, 0.8 mV the off-grid worst")
+    worst = comparison.classes(rows)
+    assert comparison.difference_mv(worst["all"]) == pytest.approx(2.0)
+    assert comparison.difference_mv(worst["spread"]) == pytest.approx(0.5)
+    assert comparison.difference_mv(worst["off_grid"]) == pytest.approx(0.8)
+    reordered = comparison.classes(rows[::-1])
+    assert [reordered[name] for name in ("all", "spread", "off_grid")] == [worst[name] for name in ("all", "spread", "off_grid")]
+
+
+def test_classes_without_spread_codes_fail():
+    rows = [((-1, 2.0, 2e-3, 50), 1.1990, 1.1998)]
+    print("\n  checks: a comparison with no spread code fails instead of reading zero")
+    with pytest.raises(BenchError, match="no compared points"):
+        comparison.classes(rows)
+
+
+def test_code_blind_model_fails_the_comparison():
+    model = synthetic_model()
+    blind = synthetic_model()
+    blind.gains = {temp: {code: table[0] for code in CODES} for temp, table in model.gains.items()}
+    plateaus = comparison.plan(-2)
+    points = [(*plateau, temp) for temp in (0, 27, 85) for plateau in plateaus]
+    rows = [(point, blind.vout(*point), model.vout(*point)) for point in points]
+    exact = [(point, model.vout(*point), model.vout(*point)) for point in points]
+    worst = comparison.classes(rows)
+    print(f"\n  checks: a model that ignores the code misses a 0.2%-a-step part by {comparison.difference_mv(worst['spread']):.1f} mV at the spread codes")
+    assert comparison.difference_mv(worst["spread"]) == pytest.approx(2.0 * 0.002 * 16 * 0.603e3, rel=0.01)
+    assert comparison.difference_mv(worst["all"]) > 3
+    assert comparison.difference_mv(comparison.classes(exact)["all"]) == 0
