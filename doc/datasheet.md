@@ -144,7 +144,7 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 | Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
 | Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.211% | 0.287% | 1% max | CI, trim |
 | Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.475 mV | 0.311 mV | 0.6 mV max | CI, steps |
-| Model against transistors | at the trimmed code, 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C | 0.106 mV | 0.084 mV | 0.157 mV | 3 mV max | CI, model |
+| Model against transistors | trimmed code and codes -16, -8, +8, +15, 72 points within 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C, none a calibration run | 0.099 mV | 0.090 mV | 0.152 mV | 3 mV max | `signoff sim` of the model bench, commit 4b02b09 |
 | Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model, `make model-records` |
 | Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model, `make model-records` |
 | Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model, `make model-records` |
@@ -280,11 +280,13 @@ The model in model/error_model.py predicts the output as
 
     VOUT = G(code, T) * (VREF + Vos(T) + dVline(VRECT, T) + dVload(ILOAD, T))
 
-where G is the ladder gain from the ladder alone, Vos the offset at FB at the trim point, and dVline and
-dVload the changes at FB from the trim point's rail and load, measured in the closed loop at code 0 and
-interpolated linearly between 1.8, 2.4 and 3.3 V, 0, 1 and 3 mA and 0, 27 and 85 C. The model bench
-measures these at each corner on the extracted core, picks the code with the production script's method,
-and compares the model with the transistors at that code over the rail, load and temperature ends. The
+where G is the ladder gain from the ladder alone with VOUT at each code's own output, Vos the offset at FB
+at the trim point, and dVline and dVload the changes at FB from the trim point's rail and load, measured in
+the closed loop at code 0 and interpolated linearly between 1.8, 2.4 and 3.3 V, 0, 1 and 3 mA and 0, 27 and
+85 C. The model bench measures these at each corner on the extracted core and picks the code with the
+production script's method. It then compares the model with the transistors on closed-loop runs apart from
+those it was calibrated on, at the trimmed code and at codes -16, -8, +8 and +15, at 0, 27, 50 and 85 C and
+at rails and loads on and between the calibration values. The
 model leaves out the interaction of rail and load, the change of loop gain with the code, the reference's
 error and noise, and the carrier ripple. `make model-records` writes the code table over temperature
 (doc/curves/code_table.csv), the model's figures at each corner (doc/curves/model.csv) and a trim yield

@@ -362,6 +362,28 @@ The .noise estimate at code 0 and 1 mA is 590 to 620 nV/rtHz at 10 kHz and 203 t
 
 The ladder alone is a DC sweep of the code with the amplifier disabled, the pass device off and VOUT forced. At ff_hot the sweep of three temperatures takes 93 s of CPU time against 15 s at tt. The cause was not examined. The steps bench sweeps at 27 C only.
 
+### Calibration apart from comparison
+
+The model bench calibrates the model on runs that it does not compare. The ladder gain comes from the ladder alone at every code, and the offset, line and load terms from 15 closed-loop runs at code 0 (the trim point of 2.4 V and 1 mA, 1.8 and 3.3 V at 1 mA, 0 and 3 mA at 2.4 V, each at 0, 27 and 85 C). The comparison then runs the closed loop at 18 points at each of 0, 27, 50 and 85 C, 72 in all. The trimmed code runs at the four corners of the rail and load range, which calibration never visits, and at 2.0 V with 2 mA and 2.8 V with 0.5 mA. Each of codes -16, -8, +8 and +15 runs at the trim point, at one corner and at one point between the calibration rails and loads. The bench fails if a compared point is one of the calibration runs. Because the loop settles slowest at no load, no rail step in the sequence exceeds 0.9 V and the only rise into no load is 0.5 V. A first order with a 1.5 V rise at no load left a plateau moving by 22.4 uV in its last 5 us at ss_cold and 0 C, against the 20 uV that the bench allows.
+
+Besides agreement_mv, the worst of all 72 points and the figure that model_agreement judges, the bench prints spread_code_mv, the worst at codes -16, -8, +8 and +15, and off_grid_mv, the worst at 50 C or at a rail or load between the calibration values. A model that ignored the code would miss code +15 by about 41 mV, the table's 3.4%. The rail and load terms are at most 0.03 mV/V and 0.03 mV/mA, so the comparison cannot tell their interpolation from a constant.
+
+Figures on the extracted core, from `signoff sim signoff/jelvreg.toml model --corner CORNER` on commit 4b02b09, one corner or two at a time:
+
+| Corner | Trimmed code | agreement_mv and its point | spread_code_mv | off_grid_mv | CPU time a run |
+|---|---|---|---|---|---|
+| tt | -1 | 0.0988 (code +15, 85 C, 1.8 V, 3 mA) | 0.0988 | 0.0684 (code -1, 50 C, 1.8 V, 3 mA) | 145 s |
+| ss_cold | 0 | 0.0898 (code +15, 85 C, 1.8 V, 3 mA) | 0.0898 | 0.0699 (code +15, 0 C, 2.8 V, 2 mA) | 161 s |
+| ff_hot | -1 | 0.1516 (code +15, 85 C, 1.8 V, 3 mA) | 0.1516 | 0.1068 (code -1, 50 C, 1.8 V, 3 mA) | 134 s |
+
+The CPU time is that of the whole bench, of which the comparison takes 49 to 66 s. Before the change the bench took 95 s at tt and 113 s at ff_hot in runs of the same kind. The worst points lie at 1.8 V and 3 mA, where the model leaves out the interaction of rail and load. `make model-records` has not been rerun, so doc/curves/code_table.csv and doc/curves/model.csv still come from the earlier model.
+
+### Ladder gain at each code's own output
+
+The first comparison at the spread codes put the model below the transistors by up to 0.66 mV at code +15 and 0.31 mV at code +8, and above them by 0.08 mV at code -8 (tt), while the trimmed code agreed within 0.11 mV. The ladder alone had been measured with VOUT and the high trim pins at 1.20 V for every code, but in the closed loop both sit at the code's own output, 1.163 to 1.243 V. The trim switches are nMOS with their gates at VOUT and their channels near ground, so their on-resistance falls as VOUT rises, and the gain rises at the codes that close switches above 1.20 V. Code -16 closes none and showed no such error. The model bench now forces VOUT and the high pins at 1.20 V times each code's step-table ratio, in the same transient and at about the same CPU time. The first code's level is also held through the 30 us start, because a 37 mV step of VOUT at the first code's edge left FB unsettled at ff_hot and 85 C. The error at the spread codes fell to at most 0.15 mV.
+
+The production step table is still taken with VOUT at 1.20 V for every code, so it carries the same error. Against the ladder at each code's own output it is 0.583 mV low at code +15 at tt and 27 C (model bench, commit 4b02b09), most of the 0.6 mV table allowance of the verification window. The steps bench and the table were left as they are.
+
 ## Layout of the regulator core
 
 The regulator core is drawn by layout/regulator_core.py, which takes the kit's KLayout PCells for the devices and places them with gdstk. `make layout` writes build/gds/regulator_core.gds, `make layout-plot` redraws doc/regulator_core_layout.png, and `signoff run signoff/regulator_core.toml --only drc,lvs` checks the block in about 20 seconds. The core is laid out in four rows with a routing channel above each row and one below the last:
