@@ -1,5 +1,6 @@
 """Trim ladder ratio at every code."""
 
+import math
 import os
 import sys
 
@@ -11,24 +12,34 @@ TABLE_NAME = "step_table.csv"
 START_S = 30e-6
 STEP_S = 0.5e-6
 EDGE_S = 10e-9
-MAX_STEP_S = 50e-9
 SETTLE_WINDOW_S = 0.2e-6
 SETTLE_V = 10e-6
 
+# Hold each code for 2 us when VOUT steps with the codes, because Cc carries
+# VOUT into the disabled amplifier, whose slow internal nodes lag the staircase
+# and pull FB. At 0.5 us a code that lag tilted the table by 0.02 mV at its ends.
+OWN_LEVEL_STEP_S = 2e-6
 
-def code_ends():
+
+def max_time_step(step=STEP_S):
+    """A tenth of a code's step, but no more than half the settling window."""
+    return min(step / 10, SETTLE_WINDOW_S / 2)
+
+
+def code_ends(step=STEP_S):
     """Time at which each code's step ends and the next edge begins."""
-    return [START_S + (index + 1) * STEP_S for index in range(len(CODES))]
+    return [START_S + (index + 1) * step for index in range(len(CODES))]
 
 
-def staircase(values, initial):
+def staircase(values, initial, step=STEP_S):
     """PWL that holds one value a code, with 10 ns edges at the code ends."""
+    ends = code_ends(step)
     corners = [(0.0, initial)]
     level = initial
-    for value, end in zip(values, [START_S] + code_ends()):
+    for value, end in zip(values, [START_S] + ends):
         corners += [(end, level), (end + EDGE_S, value)]
         level = value
-    corners.append((code_ends()[-1], level))
+    corners.append((ends[-1], level))
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
@@ -36,22 +47,22 @@ def forced_level(code, levels=None):
     return FORCED_VOUT_V if levels is None else levels[code]
 
 
-def pin_source(bit, levels=None):
+def pin_source(bit, levels=None, step=STEP_S):
     """Trim pin held low or at the forced VOUT for each code in turn."""
     values = [forced_level(code, levels) * code_bits(code)[4 - bit] for code in CODES]
-    return f"vtrim{bit} T{bit} 0 " + staircase(values, 0.0)
+    return f"vtrim{bit} T{bit} 0 " + staircase(values, 0.0, step)
 
 
-def output_source(levels=None):
+def output_source(levels=None, step=STEP_S):
     """VOUT forced at 1.2 V, or at each code's own level in step with the trim pins."""
     if levels is None:
         return f"vout VOUT 0 {FORCED_VOUT_V}"
     # Start at the first code's level, because after a 37 mV step of VOUT at
     # that code's edge FB did not settle within its step at ff_hot and 85 C.
-    return "vout VOUT 0 " + staircase([levels[code] for code in CODES], levels[CODES[0]])
+    return "vout VOUT 0 " + staircase([levels[code] for code in CODES], levels[CODES[0]], step)
 
 
-def deck(header, netlist, temps, levels=None):
+def deck(header, netlist, temps, levels=None, name="ladder", step=STEP_S):
     """Ladder of the core alone: amplifier disabled, pass device off and VOUT forced."""
     lines = [
         "* trim ladder alone",
@@ -63,7 +74,7 @@ def deck(header, netlist, temps, levels=None):
         ".option klu",
         "",
         "vrail VRECT 0 {vdd}",
-        output_source(levels),
+        output_source(levels, step),
         "vref VREFSOURCE 0 {vref}",
         "rref VREFSOURCE VREF 1k",
         "ren EN 0 10k",
@@ -72,22 +83,22 @@ def deck(header, netlist, temps, levels=None):
         "",
         "* step the trim pins through every code",
     ]
-    lines += [pin_source(bit, levels) for bit in (4, 3, 2, 1, 0)]
+    lines += [pin_source(bit, levels, step) for bit in (4, 3, 2, 1, 0)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     for temp in temps:
         lines += [
             f"option temp={temp}",
-            f"tran {EDGE_S:g} {code_ends()[-1]:.9g} 0 {MAX_STEP_S:g} uic",
-            f"wrdata ladder_t{temp}.dat v(FB)",
+            f"tran {EDGE_S:g} {code_ends(step)[-1]:.9g} 0 {max_time_step(step):g} uic",
+            f"wrdata {name}_t{temp}.dat v(FB)",
         ]
     return lines
 
 
-def read_steps(text, name):
+def read_steps(text, name, step=STEP_S):
     """FB at the end of each code's step, checked for settling."""
     rows = read_table(text, name, columns=2)
     table = {}
-    for code, end in zip(CODES, code_ends()):
+    for code, end in zip(CODES, code_ends(step)):
         at_end = [fb for time, fb in rows if abs(time - end) < 1e-12]
         window = [fb for time, fb in rows if end - SETTLE_WINDOW_S <= time <= end + 1e-12]
         if not at_end or len(window) < 2:
@@ -100,18 +111,18 @@ def read_steps(text, name):
     return table
 
 
-def measure(header, netlist, work, temps, levels=None):
+def measure(header, netlist, work, temps, levels=None, name="ladder", step=STEP_S):
     """Ladder gain VOUT/FB at every code, for each temperature, with VOUT at 1.2 V or at the given level of each code."""
     if levels is not None and sorted(levels) != list(CODES):
         raise BenchError("a forced VOUT level is needed for every code")
-    seconds = run_deck(deck(header, netlist, temps, levels), work, "ladder")
+    seconds = run_deck(deck(header, netlist, temps, levels, name, step), work, name)
     gains = {}
     for temp in temps:
-        path = os.path.join(work, f"ladder_t{temp}.dat")
+        path = os.path.join(work, f"{name}_t{temp}.dat")
         if not os.path.exists(path):
-            raise BenchError(f"ngspice wrote no ladder_t{temp}.dat, see ladder.log")
+            raise BenchError(f"ngspice wrote no {name}_t{temp}.dat, see {name}.log")
         with open(path) as handle:
-            feedback = read_steps(handle.read(), f"ladder_t{temp}.dat")
+            feedback = read_steps(handle.read(), f"{name}_t{temp}.dat", step)
         gains[temp] = {code: forced_level(code, levels) / fb for code, fb in feedback.items()}
     return gains, seconds
 
@@ -119,6 +130,18 @@ def measure(header, netlist, work, temps, levels=None):
 def ratios(gains):
     """Output at each code over the output at code 0."""
     return {code: gain / gains[0] for code, gain in sorted(gains.items())}
+
+
+def own_levels(table):
+    """Output at each code of a step table, with code 0 at the target."""
+    if sorted(table) != list(CODES):
+        raise BenchError("the step table needs a ratio for every code")
+    for code, ratio in table.items():
+        if not (math.isfinite(ratio) and 0.9 < ratio < 1.1):
+            raise BenchError(f"ratio {ratio} at code {code} is not near 1")
+    if abs(table[0] - 1.0) > 1e-9:
+        raise BenchError(f"the ratio at code 0 is {table[0]}, not 1")
+    return {code: TARGET_V * table[code] for code in CODES}
 
 
 def table_error_v(measured, table):
@@ -133,7 +156,8 @@ def steps_v(table):
 def write_table(table, path, source):
     with open(path, "w") as handle:
         handle.write("# Production trim step table of jelvreg: output at each code over output at code 0,\n")
-        handle.write(f"# from the trim ladder alone in the {source}, {TRIM_TEMP} C.\n")
+        handle.write(f"# from the trim ladder alone in the {source}, {TRIM_TEMP} C,\n")
+        handle.write(f"# with VOUT and the high trim pins at each code's own output ({TARGET_V:.2f} V times its ratio at {FORCED_VOUT_V:.2f} V).\n")
         handle.write("# Generated by `make step-table` (model/ladder.py); not edited by hand.\n")
         handle.write("code,ratio\n")
         for code, ratio in table.items():
@@ -142,13 +166,25 @@ def write_table(table, path, source):
 
 def main():
     header, netlist, work = signoff_paths()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    # measure the ladder at the trim temperature
-    print(f"measuring the ladder alone at every code, {TRIM_TEMP} C", flush=True)
-    gains, seconds = measure(header, netlist, work, [TRIM_TEMP])
+    # measure the ladder with VOUT at 1.2 V for every code
+    print(f"measuring the ladder alone at every code, {TRIM_TEMP} C, VOUT at {FORCED_VOUT_V} V", flush=True)
+    fixed, fixed_seconds = measure(header, netlist, work, [TRIM_TEMP], name="ladder_fixed")
+    first = ratios(fixed[TRIM_TEMP])
+    print(f"  {fixed_seconds:.1f} s CPU, VOUT/FB {fixed[TRIM_TEMP][0]:.6f} at code 0", flush=True)
+
+    # measure again at each code's own output
+    # The first pass's levels lie within 0.6 mV of the codes' own outputs, and a
+    # third pass moved the table by only 0.008 mV at tt, so two passes are run.
+    print("measuring again with VOUT and the high pins at each code's own output", flush=True)
+    gains, seconds = measure(header, netlist, work, [TRIM_TEMP], own_levels(first), step=OWN_LEVEL_STEP_S)
     measured = ratios(gains[TRIM_TEMP])
-    write_table(measured, os.path.join(work, TABLE_NAME), f"core netlist that signoff gives at corner {os.environ.get('SIGNOFF_CORNER', '?')} (the extracted layout once drawn)")
-    print(f"ladder: {seconds:.1f} s CPU, VOUT/FB {gains[TRIM_TEMP][0]:.6f} at code 0", flush=True)
+    moved = max(CODES, key=lambda code: abs(measured[code] - first[code]))
+    print(f"  {seconds:.1f} s CPU, VOUT/FB {gains[TRIM_TEMP][0]:.6f} at code 0, "
+          f"{(measured[moved] - first[moved]) * TARGET_V * 1e3:+.4f} mV against the first pass at code {moved:+d}", flush=True)
+    print(f"ladder: {fixed_seconds + seconds:.1f} s CPU in all", flush=True)
+    write_table(measured, os.path.join(work, TABLE_NAME), f"core netlist that signoff gives at corner {corner} (the extracted layout once drawn)")
 
     # compare with the production table
     table = load_table(DEFAULT_TABLE)

@@ -14,11 +14,12 @@ from model.plateaus import BenchError  # noqa: E402
 from model.trim import CODES  # noqa: E402
 
 
-def staircase(feedback, tail=0.0):
+def staircase(feedback, tail=0.0, step=ladder.STEP_S):
     """wrdata text of FB stepping through every code, with an optional drift at each step's end."""
     lines = [" time v(FB)"]
-    starts = [0.0] + ladder.code_ends()[:-1]
-    for code, start, end in zip(CODES, starts, ladder.code_ends()):
+    ends = ladder.code_ends(step)
+    starts = [0.0] + ends[:-1]
+    for code, start, end in zip(CODES, starts, ends):
         for fraction, before in [(0.0, 0.3e-6), (0.5, 0.15e-6), (0.75, 0.1e-6), (0.9, 0.05e-6), (1.0, 0.0)]:
             lines.append(f" {end - before:.12e} {feedback[code] + tail * fraction:.12e}")
     return "\n".join(lines) + "\n"
@@ -50,6 +51,52 @@ def test_read_steps_short_run_fails():
     print("\n  checks: a run that stops before the last code fails")
     with pytest.raises(BenchError, match="end of code"):
         ladder.read_steps(text, "case")
+
+
+def test_read_steps_at_the_own_level_step():
+    feedback = {code: 0.6 * (1 - 0.002 * code) for code in CODES}
+    text = staircase(feedback, step=ladder.OWN_LEVEL_STEP_S)
+    print("\n  checks: a 2 us staircase reads back exactly at 2 us and fails when read at 0.5 us")
+    assert ladder.read_steps(text, "case", ladder.OWN_LEVEL_STEP_S) == pytest.approx(feedback, abs=1e-12)
+    with pytest.raises(BenchError, match="end of code"):
+        ladder.read_steps(text, "case")
+
+
+def test_max_time_step_keeps_the_settling_window():
+    print("\n  checks: 50 ns at 0.5 us a code, and 100 ns at 2 us so that the 0.2 us window holds two points")
+    assert ladder.max_time_step() == pytest.approx(50e-9)
+    assert ladder.max_time_step(ladder.OWN_LEVEL_STEP_S) == pytest.approx(100e-9)
+    deck = ladder.deck("header", "netlist", [27], {code: 1.2 for code in CODES}, "own", ladder.OWN_LEVEL_STEP_S)
+    assert "tran 1e-08 9.4e-05 0 1e-07 uic" in deck
+    assert "wrdata own_t27.dat v(FB)" in deck
+
+
+def test_own_levels_known_answer():
+    table = {code: 1 + 0.002 * code for code in CODES}
+    print("\n  checks: 0.2% a step puts code -16 at 1.1616 V, code 0 at 1.2 V and code +15 at 1.236 V")
+    levels = ladder.own_levels(table)
+    assert sorted(levels) == list(CODES)
+    assert levels[-16] == pytest.approx(1.1616)
+    assert levels[0] == pytest.approx(1.2)
+    assert levels[15] == pytest.approx(1.236)
+
+
+@pytest.mark.parametrize("fault", ["missing", "nan", "zero", "gain", "code0"])
+def test_own_levels_garbled_table_fails(fault):
+    table = {code: 1 + 0.002 * code for code in CODES}
+    if fault == "missing":
+        del table[7]
+    elif fault == "nan":
+        table[3] = float("nan")
+    elif fault == "zero":
+        table[-5] = 0.0
+    elif fault == "gain":
+        table = {code: 2.0 * ratio for code, ratio in table.items()}
+    else:
+        table[0] = 1.01
+    print(f"\n  checks: a step table with a {fault} fault gives no levels")
+    with pytest.raises(BenchError):
+        ladder.own_levels(table)
 
 
 def test_step_table_error_either_order():

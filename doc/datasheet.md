@@ -69,7 +69,7 @@ VRECT whether EN is high or low. You can tie EN to VRECT, and VOUT then follows 
 
 The trim code is two's complement from -16 to +15. All-low pins select code 0, which is also what the pins
 read while VOUT is still rising, so you should drive them from VOUT-referred logic or fuses that read low
-until they are loaded. Each step raises VOUT by 0.17 to 0.24% (2.09 to 2.91 mV at 1.20 V), and the range is
+until they are loaded. Each step raises VOUT by 0.18 to 0.25% (2.11 to 2.97 mV at 1.20 V), and the range is
 -3.1% to +3.4% of the output at code 0.
 
 The production trim uses one measurement and one check, with the script model/trim.py:
@@ -82,7 +82,7 @@ The production trim uses one measurement and one check, with the script model/tr
    `python3 model/trim.py verify CODE FILE`. It exits 0 and prints `verify = pass` if the output lies within
    half the local step plus 0.6 mV of 1.20 V, and exits 1 with `verify = reject` otherwise.
 
-The production trim accepts VOUT at code 0 from 1.1593 to 1.2397 V. At these ends code +15 or code -16
+The production trim accepts VOUT at code 0 from 1.1587 to 1.2397 V. At these ends code +15 or code -16
 still brings the output within half its own step of 1.20 V. A part outside this range cannot be trimmed,
 and pick exits 2 with an error and prints no code. The script also exits 2, and prints no code or verdict,
 for a missing, empty, non-numeric or out-of-range measurement (outside 0.9 to 1.5 V). The step table
@@ -91,14 +91,14 @@ extracted core at tt and 27 C (`make step-table`):
 
 | Code | Ratio | Code | Ratio | Code | Ratio | Code | Ratio |
 |---|---|---|---|---|---|---|---|
-| -16 | 0.96886 | -8 | 0.98402 | 0 | 1.00000 | +8 | 1.01747 |
-| -15 | 0.97071 | -7 | 0.98601 | +1 | 1.00213 | +9 | 1.01976 |
-| -14 | 0.97257 | -6 | 0.98801 | +2 | 1.00427 | +10 | 1.02207 |
-| -13 | 0.97446 | -5 | 0.99002 | +3 | 1.00644 | +11 | 1.02440 |
-| -12 | 0.97634 | -4 | 0.99204 | +4 | 1.00861 | +12 | 1.02674 |
-| -11 | 0.97826 | -3 | 0.99410 | +5 | 1.01082 | +13 | 1.02911 |
-| -10 | 0.98019 | -2 | 0.99617 | +6 | 1.01304 | +14 | 1.03151 |
-| -9 | 0.98214 | -1 | 0.99826 | +7 | 1.01529 | +15 | 1.03394 |
+| -16 | 0.96886 | -8 | 0.98397 | 0 | 1.00000 | +8 | 1.01768 |
+| -15 | 0.97070 | -7 | 0.98595 | +1 | 1.00215 | +9 | 1.02000 |
+| -14 | 0.97255 | -6 | 0.98795 | +2 | 1.00431 | +10 | 1.02235 |
+| -13 | 0.97443 | -5 | 0.98998 | +3 | 1.00650 | +11 | 1.02472 |
+| -12 | 0.97630 | -4 | 0.99200 | +4 | 1.00870 | +12 | 1.02710 |
+| -11 | 0.97821 | -3 | 0.99406 | +5 | 1.01093 | +13 | 1.02952 |
+| -10 | 0.98014 | -2 | 0.99614 | +6 | 1.01318 | +14 | 1.03196 |
+| -9 | 0.98208 | -1 | 0.99825 | +7 | 1.01546 | +15 | 1.03443 |
 
 ### Power-good
 
