@@ -143,7 +143,7 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 | Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | CI, model |
 | Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
 | Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.211% | 0.287% | 1% max | CI, trim |
-| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.475 mV | 0.311 mV | 0.6 mV max | CI, steps |
+| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.475 mV | 0.313 mV | 0.6 mV max | `signoff sim` of the steps bench, commit 0cb93c5 |
 | Model against transistors | trimmed code and codes -16, -8, +8, +15, 72 points within 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C, none a calibration run | 0.099 mV | 0.090 mV | 0.152 mV | 3 mV max | `signoff sim` of the model bench, commit 4b02b09 |
 | Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model, `make model-records` |
 | Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model, `make model-records` |

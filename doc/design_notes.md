@@ -348,7 +348,21 @@ The trim bench used to search the codes (both range ends, then the codes around 
 
 ### Step table
 
-The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. At 27 C the ladder at ss_cold differs from it by up to 0.475 mV at the output and at ff_hot by 0.311 mV (steps bench in the clean-clone CI run of commit 82587f0), because the switch resistance follows the devices and the rppd follows the resistor corner. The step_table row holds this below 0.6 mV. The steps run from 1.94 to 2.92 mV. The largest is at the MSB, whose switch carries the most current. The table was first written from a DC sweep and then again from the transient that the steps bench now uses, which moved it by at most 1.2 uV at the output.
+The table is the ladder alone in the extracted core at tt and 27 C, written by `make step-table`. The steps bench takes it in two transients. The first holds VOUT and the high trim pins at 1.20 V for every code. The second holds them at 1.20 V times each code's ratio from the first, which is the output that the closed loop settles at (1.163 to 1.241 V), because the nMOS trim switches have their gates at VOUT and their on-resistance follows it (see Ladder gain at each code's own output). A third transient, run once at tt, moved the table by at most 0.008 mV more, so the bench stops after two. The step_table row then compares the second transient with the committed table.
+
+The second transient holds each code for 2 us instead of 0.5 us, with the time step limited to 100 ns. Cc carries the VOUT staircase into the disabled amplifier, whose slow internal nodes lag it and pull FB. At 0.5 us a code this lag tilted the table by about 0.02 mV at each end (tt, against 4 us a code). On the schematic core with Cc returned to ground instead of VOUT, the length of a code made no difference. Note that this coupling depends on the amplifier, although the ladder's DC ratios do not.
+
+Against the old table, which was taken at 1.20 V for every code, the new table is higher at every positive code, by up to 0.596 mV at code +15, and differs by at most 0.070 mV at the negative codes (lower at code -8). At tt a step raises the output by 2.11 to 2.97 mV, against 2.09 to 2.91 mV before. The smallest step is from code -1 to 0, where every switch changes state, and the largest from +14 to +15.
+
+The figures below come from `signoff sim signoff/jelvreg.toml steps --corner CORNER` on the extracted core at commit 0cb93c5. The CPU time is that of the two transients and varies by up to a quarter with the load of the shared machine (31 and 39 s in two runs at tt).
+
+| Corner | table_error_mv and its code | Steps at 1.20 V | Corner against table at code +15 | CPU time |
+|---|---|---|---|---|
+| tt | 0 (the table itself) | 2.105 to 2.965 mV | 0 | 31 s |
+| ss_cold | 0.4748 (code -16) | 1.959 to 2.962 mV | -0.162 mV | 38 s |
+| ff_hot | 0.3134 (code -16) | 2.204 to 2.968 mV | +0.103 mV | 37 s |
+
+The corners differ from the table because the switch resistance follows the devices and the rppd follows the resistor corner. The worst code at ss_cold and ff_hot is still code -16, which closes no switch and therefore does not depend on VOUT, and the figures are within 0.003 mV of those with the old bench and table (0.475 and 0.311 mV in the clean-clone CI run of commit 82587f0). At code +15 the corners now lie closer to the table than before (-0.321 and +0.208 mV). The old bench took 14 to 18 s a corner with its one transient (`signoff sim` on commit 4c333bb). With the ladder changes of the planted fault segment2_three_units in the layout and the schematic, the bench reads 3.878 mV at tt. The trim and model benches, which read the table, and `make model-records` were not rerun with the new table.
 
 ### Poly resistor noise
 
