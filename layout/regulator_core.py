@@ -50,6 +50,10 @@ BUS = 4.0
 # sees one net VOUT, because the name is the script's alone.
 SENSE = "VOUT_SENSE"
 
+# cap_cmim sides of Cc (4 pF) and of the pass current copy's coupling (1 pF)
+CC_SIDE = 51.6
+CCOPY_SIDE = 26.0
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -423,8 +427,11 @@ def assemble(top, rows, wide, ports, sense):
             reach = width / 2 + 0.15
             low, high = min(y_pin, y_track) - reach, max(y_pin, y_track) + reach
             candidates = [pin.x0] if pin.fixed else _spread(pin.x0, pin.x1)
+            # A stub of the same net may share another's x but not crowd it, because
+            # their Via2 cuts would then sit closer than the via space.
             for x in candidates:
-                if all(net == pin.net or abs(x - other) > STUB + 0.22 or b + 0.22 < low or a - 0.22 > high
+                if all((net == pin.net and abs(x - other) < 0.005) or abs(x - other) > STUB + 0.22
+                       or b + 0.22 < low or a - 0.22 > high
                        for net, other, a, b in taken):
                     break
             else:
@@ -560,7 +567,9 @@ def amplifier_pmos():
             Mos("XMSHIELDBIAS", "p", "NSHIELD", "PBIAS", "VRECT", 10, 1, 1),
             Mos("XMREF", "p", "PBIAS", "PBIAS", "VRECT", 20, 1, 2),
             Mos("XMBIAS", "p", "NCAS", "PBIAS", "VRECT", 20, 1, 2),
-            Mos("XMTAIL", "p", "TAIL", "PBIAS", "VRECT", 40, 1, 4),
+            Mos("XMTAIL", "p", "TAIL", "PBIAS", "VRECT", 80, 1, 8),
+            Mos("XMLIMIT", "p", "COPYLIMIT", "PBIAS", "VRECT", 5, 1, 1),
+            Mos("XMCOPY", "p", "COPY", "GATEPASS", "COPYLIMIT", 0.5, 2, 1),
         ] + interdigitate("XMLOAD", "p", "ABBAABBAABBA",
                           ("LOADF", "MIRROR", "LOADSOURCEF"), ("LOADR", "MIRROR", "LOADSOURCER"),
                           ("VRECT", "VRECT", "VRECT"), 40, 2),
@@ -579,8 +588,8 @@ def amplifier_nmos():
         Mos("XMCASR", "n", "SHIELDR", "NCAS", "CC", 160, 1, 16),
         Mos("XMSHIELDF", "n", "MIRROR", "NSHIELD", "SHIELDF", 40, 1, 4),
         Mos("XMSHIELDR", "n", "GATE", "NSHIELD", "SHIELDR", 40, 1, 4),
-    ] + interdigitate("XMSINK", "n", "ABBA", ("FOLD", "NBIAS", "SINKF"), ("CC", "NBIAS", "SINKR"),
-                      ("VSS", "VSS", "VSS"), 20, 4) + [
+    ] + interdigitate("XMSINK", "n", "ABBAABBA", ("FOLD", "NBIAS", "SINKF"), ("CC", "NBIAS", "SINKR"),
+                      ("VSS", "VSS", "VSS"), 18.5, 4) + [
         Mos("XMNREF", "n", "NBIAS", "NBIAS", "NREF", 6, 4, 1),
         Mos("XMSTACK3", "n", "NSHIELD", "NSHIELD", "STACK2", 2, 2, 1),
         Mos("XMSTACK2", "n", "STACK2", "STACK2", "STACK1", 2, 2, 1),
@@ -595,12 +604,13 @@ def amplifier_resistors():
     return (chain("rhigh", 1, 56, 4, "PBIAS", "IBAMP", "RPCAS")
             + chain("rhigh", 1, 50, 2, "NCAS", "NBIAS", "RNCAS")
             + chain("rppd", 1, 55, 14, "NREF", "VSS", "RNREF")
-            + chain("rppd", 2, 62, 10, "TAIL", "SOURCEF", "RDEGF")
-            + chain("rppd", 2, 62, 10, "TAIL", "SOURCER", "RDEGR")
-            + chain("rppd", 2, 55, 4, "SINKF", "VSS", "RSINKF")
-            + chain("rppd", 2, 55, 4, "SINKR", "VSS", "RSINKR")
+            + chain("rppd", 2, 62, 5, "TAIL", "SOURCEF", "RDEGF")
+            + chain("rppd", 2, 62, 5, "TAIL", "SOURCER", "RDEGR")
+            + chain("rppd", 2, 59.3, 2, "SINKF", "VSS", "RSINKF")
+            + chain("rppd", 2, 59.3, 2, "SINKR", "VSS", "RSINKR")
             + chain("rppd", 2, 38.5, 2, "VRECT", "LOADSOURCEF", "RLOADF")
-            + chain("rppd", 2, 38.5, 2, "VRECT", "LOADSOURCER", "RLOADR"))
+            + chain("rppd", 2, 38.5, 2, "VRECT", "LOADSOURCER", "RLOADR")
+            + chain("rhigh", 1, 46, 16, "COPY", "VSS", "RCOPY"))
 
 
 # trim ladder
@@ -642,7 +652,8 @@ def main():
     inverter = Mos("XMINVP", "p", "MSBON", "TRIM4", "VOUT", 1, 0.5, 1)
     resistors = amplifier_resistors()
     units = ladder(SENSE)
-    kit("cmim", w=microns(45), l=microns(45))
+    kit("cmim", w=microns(CC_SIDE), l=microns(CC_SIDE))
+    kit("cmim", w=microns(CCOPY_SIDE), l=microns(CCOPY_SIDE))
     cells = kit_cells(list(KIT.values()))
 
     # pMOS row: pass device, amplifier wells, MSB inverter
@@ -659,7 +670,9 @@ def main():
     # ladder row, then the amplifier resistors and Cc
     row_ladder = place_row("row_ladder", [draw_resistors("ladder", units, cells)])
     row_passive = place_row("row_passive", [draw_resistors("amplifier_resistors", resistors, cells),
-                                            draw_capacitor("cc", "CC", SENSE, 45.0, cells)], gap=6.0)
+                                            draw_capacitor("cc", "CC", SENSE, CC_SIDE, cells),
+                                            draw_capacitor("ccopy", "NCAS", "COPY", CCOPY_SIDE, cells)],
+                            gap=6.5)
 
     top = Block("regulator_core")
     print("regulator_core: routing")
