@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import resource
 import subprocess
 
@@ -31,6 +32,7 @@ EDGE_S = 2e-6
 MAX_STEP_S = 1e-6
 SETTLE_WINDOW_S = 5e-6
 SETTLE_V = 20e-6
+STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 class BenchError(Exception):
@@ -94,7 +96,7 @@ def pwl(values, initial, first_edge, first_rise):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in corners) + ")"
 
 
-def circuit(header, netlist, plateaus, rise=RISE_S):
+def circuit(header, netlist, plateaus, rise=RISE_S, klu=True):
     """Bench deck for plateaus of (code, rail, load), from a powered-down start."""
     rails = [rail for _, rail, _ in plateaus]
     loads = [load for _, _, load in plateaus]
@@ -102,7 +104,8 @@ def circuit(header, netlist, plateaus, rise=RISE_S):
 
     # KLU factors the extracted core's coupled matrix many times faster, and
     # these runs start from uic, so they need no operating point.
-    lines += [".option klu", ""]
+    if klu:
+        lines += [".option klu", ""]
     lines += [
         f"vrail rail_source 0 {pwl(rails, 0.0, 0.0, rise)}",
         "rrail rail_source VRECT 1",
@@ -187,6 +190,16 @@ def run_deck(lines, work, name):
     return seconds
 
 
+def klu_stalled(work, deck):
+    """True if the deck's log shows the time step collapsing within the first 10 ns."""
+    with open(os.path.join(work, f"{deck}.log")) as handle:
+        for line in handle:
+            match = STALL.search(line)
+            if match:
+                return float(match.group(1)) < 10e-9
+    return False
+
+
 def run_plateaus(header, netlist, work, name, plateaus, temps):
     """VOUT at each plateau end at each temperature, each from its own powered-down start."""
     ends = plateau_ends(len(plateaus))
@@ -204,7 +217,16 @@ def run_plateaus(header, netlist, work, name, plateaus, temps):
             if os.path.exists(path):
                 os.remove(path)
         deck = name if attempt == 0 else f"{name}_retry{attempt}"
-        seconds += run_deck(circuit(header, netlist, plateaus, rise) + control, work, deck)
+        try:
+            seconds += run_deck(circuit(header, netlist, plateaus, rise) + control, work, deck)
+        except BenchError:
+            # Run the deck again on the default solver if KLU stalled in the first
+            # nanoseconds of the start, which happens on some extracted matrices.
+            if not klu_stalled(work, deck):
+                raise
+            print(f"{deck}: KLU stalled at the start, rerun on the default solver", flush=True)
+            deck += "_sparse"
+            seconds += run_deck(circuit(header, netlist, plateaus, rise, klu=False) + control, work, deck)
         stopped = []
         for temp in pending:
             path = os.path.join(work, f"{name}_t{temp}.dat")

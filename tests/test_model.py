@@ -7,7 +7,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model import comparison, ladder  # noqa: E402
+from model import comparison, ladder, plateaus  # noqa: E402
 from model.bench import CODE0_POINTS, read_spectrum  # noqa: E402
 from model.error_model import ErrorModel, integrate_noise, interpolate, thermal_density  # noqa: E402
 from model.plateaus import BenchError  # noqa: E402
@@ -322,3 +322,26 @@ def test_code_blind_model_fails_the_comparison():
     assert comparison.difference_mv(worst["spread"]) == pytest.approx(2.0 * 0.002 * 16 * 0.603e3, rel=0.01)
     assert comparison.difference_mv(worst["all"]) > 3
     assert comparison.difference_mv(comparison.classes(exact)["all"]) == 0
+
+
+def test_klu_stall_is_told_from_other_failures(tmp_path):
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1.25e-18: trouble with node \"vrect\"\n"
+    late = "doAnalyses: TRAN:  Timestep too small; time = 3.1e-05, timestep = 1.25e-18: trouble with node \"gate\"\n"
+    (tmp_path / "early.log").write_text("Using KLU as Direct Linear Solver\n" + stall)
+    (tmp_path / "late.log").write_text(late)
+    (tmp_path / "other.log").write_text("Error: unknown subckt: regulator_core\n")
+    print("\n  checks: a stall at 2 ns reruns on the default solver, one at 31 us or another error does not")
+    assert plateaus.klu_stalled(str(tmp_path), "early")
+    assert not plateaus.klu_stalled(str(tmp_path), "late")
+    assert not plateaus.klu_stalled(str(tmp_path), "other")
+    with pytest.raises(FileNotFoundError):
+        plateaus.klu_stalled(str(tmp_path), "missing")
+
+
+def test_default_solver_deck_drops_klu_only():
+    points = [(0, 2.4, 1e-3), (0, 1.8, 3e-3)]
+    with_klu = plateaus.circuit("header.spice", "cells.spice", points)
+    without = plateaus.circuit("header.spice", "cells.spice", points, klu=False)
+    print("\n  checks: the rerun deck is the same deck without .option klu")
+    assert ".option klu" in with_klu and ".option klu" not in without
+    assert [line for line in with_klu if line not in (".option klu", "")] == [line for line in without if line]
