@@ -54,6 +54,48 @@ The 2 um clamps restore the current density of the first design, so the gate top
 
 The divider and the pull-ups now draw current without the carrier. The off-state current of the whole macro at 85 C and 3.3 V rose from 0.012 to 0.024 uA to 0.57 to 0.91 uA, which uses most of the 1 uA of the offstate row at ff_hot, and the quiescent bench reads 40.3 uA at tt against 39.9 uA before. The rectifier bench at 3.0 V meets its row with about 0.4 V to spare, but bridgestress at 3.25 V and ss_cold keeps only 56 mV. Its largest value occurs in the second cycle after the start, while a bridge pMOS conducts with its AC node at 3.47 V and its gate at 0.23 V (short run).
 
+### Pump swing and substrate injection
+
+The carrier pump that made FEED passed the whole AC swing. Its nodes PUMP1 and PUMP2 rested at VSS, were clamped there by nMOS diodes (XMK1, XMK2, gate and drain on VSS) and rose to the AC peak less one diode drop, so at a 3.25 V rail and 3 mA XMK carried up to 3.36 V from gate to the PUMP diffusion and XMF the same from gate to bulk on every cycle (review fault D1). While the carrier is off the AC nodes rest at VRECT and the pump nodes at VSS, so each pump capacitor held the whole rail at a carrier start, and its charge had to leave through a 2 um diode in the first swings: PUMP fell to -1.71, -1.85 and -1.38 V (tt, ss_cold, ff_hot), forward-biasing its n+ junctions, while the bridge nMOS drains themselves went no lower than -0.45 to -0.63 V (short runs, below). Reading every device from t = 0 (device_stress_v) showed two more faults that bridge_gate_stress did not read: in the first 200 ns the bridge nMOS carried 3.32 to 3.36 V from gate to drain, because VG rested at VSS and was kicked 50 mV below it by one AC node's swing while the other stood at VRECT plus the pMOS drop; and XMCX carried 3.29 V from its gate (FEED, kicked below VSS with VG) to its well at VRECT.
+
+The fix:
+
+- The pump hangs from VRECT. XMK1 and XMK2 are now 2 um pMOS switches from VRECT to the pump nodes, gated by PGATE1 and PGATE2, so each is on while the opposite AC node is low and its own AC node at its top, and weakly on at rest. A pump node thus rests at VRECT like its AC node, its capacitor holds nothing at a carrier start, and the node only moves down from there. XCD1 and XCD2 (1.9 pF to VRECT) pass 0.79 of the swing, so the pump nodes stay between 0.23 and 3.46 V from t = 0 (ss_cold, short). XMF1 and XMF2 are pMOS diodes from NFEED (held at VRECT by 5.5 Mohm without the carrier) to the pump nodes, and XMFE switches FEED to VRECT once NFEED has fallen. Every diffusion of the pump is p+ in a well at VRECT or VH, so none of them is an n+ node in the substrate.
+- FEED now sits at VRECT while the carrier runs, so XRF is 2.9 Mohm for about the same 0.9 uA into VG at 3.0 V, and XCK is 4.4 pF for a lift of about 0.45 V, as before.
+- VG rests at 0.08 V (XRD returns to a 0.18 Mohm tap, XRCT, at the foot of the clamp divider, which costs no current of its own), and XCG is 15 pF instead of 9.6 pF, so the first-cycle kicks leave VG, and with it FEED and the XMCX gate, at 0.015 V or more. Near 0.08 V each 10 mV more of rest level costs about 12 nA of off-state leakage of the bridge at ff_hot, 85 C and 3.3 V.
+
+Figures from `signoff sim` runs, one corner at a time, with the rectifier on its schematic (offstate and quiescent with the extracted regulator core, as signoff runs them), before (the landed circuit, read by the new bench figures) and after the fix; where a cell holds two figures, the first is before and the second after. In the old circuit a rail ramp alone also charged FEED to 1.6 V through the pump capacitors and left VG at 0.13 V after 150 us (ss_cold at 85 C and 3.3 V, a short run of the rectifier alone), which had raised the off-state figures at tt and ss_cold; the new pump nodes follow the ramp.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bridgestress | device_stress_v, before | 3.332 (XMN2 gate-drain) | 3.323 (XMN1 gate-drain) | 3.359 (XMK2 gate-source) |
+| bridgestress | device_stress_v, after | 3.253 (XMN1 gate-drain) | 3.266 (XMN2 gate-drain) | 3.270 (XMN1 gate-drain) |
+| bridgestress | substrate_low_v, before | -1.710 (PUMP2) | -1.850 (PUMP1) | -1.380 (PUMP1) |
+| bridgestress | substrate_low_v, after | -0.437 (AC2) | -0.603 (AC1) | -0.430 (AC2) |
+| bridgestress | lowest n-type node apart from the bridge drains, after | 0.020 (VG) | 0.015 (VG) | 0.032 (VG) |
+| bridgestress | gate_stress_v | 3.147, 3.135 | 3.244, 3.201 | 3.114, 3.103 |
+| rectifier | device_stress_v | 3.069, 2.996 | 3.064, 2.996 | 3.086, 3.010 |
+| rectifier | substrate_low_v | -1.298, -0.319 | -1.465, -0.517 | -0.983, -0.349 |
+| rectifier | efficiency_pct | 85.11, 85.59 | 86.70, 86.84 | 72.00, 73.36 |
+| rectifier | pmos_gate_start_max_v | 2.812, 2.801 | 2.885, 2.853 | 2.777, 2.767 |
+| offstate | current_ua | 0.689, 0.652 | 0.573, 0.503 | 0.903, 0.922 |
+| quiescent | current_ua | 40.81, 40.77 | 34.16, 34.12 | 51.73, 51.75 |
+| quiescent | rect_ua | 0.396, 0.362 | 0.172, 0.138 | 0.897, 0.916 |
+
+The chain (whole macro on the carrier, extracted core) reads vout_error_mv 1.037, 0.902 and 0.547 and ripple_mvpp 0.004, 0.012 and 0.007 at tt, ss_cold and ff_hot, against 1.026, 0.907, 0.554 and 0.005, 0.013, 0.006 before (section CI time with the model benches), and coil_peak_v 3.773 V at ff_hot against 3.792 V for the old rectifier in the same deck (an ngspice run of that `signoff sim` deck). The pg bench at ss_cold still meets its rows (1.171 to 1.176 V, decay_fall_3ma_v 1.163 V).
+
+The largest device voltage is now the bridge nMOS gate to drain in the first 150 ns of a carrier start at 3.25 V, 30 to 47 mV inside the limit; in steady state the largest is the bridge pMOS gate (gate_stress_v). The lowest n-type node is always a bridge nMOS drain, and nothing else goes below VSS.
+
+The figures marked short come from 1.5 to 40 us ngspice runs of the bridgestress circuit (or, where said, of the rectifier alone) outside signoff. Tried first and dropped:
+
+| Change | Figures | Result |
+|---|---|---|
+| nMOS pump kept, XMK gated by VG, 20 to 800 um wide, up to 2 pF from each pump node to VSS | pump top 2.8 to 3.1 V with 1.4 to 2 pF, but PUMP at the start -0.63 to -1.05 V against -0.53 to -0.63 V on the AC nodes (ss_cold, short) | Dropped. The pump capacitor still holds the whole rail at rest and its charge passes XMK in the first swing; 800 um came only within 20 mV of the bridge and added about 5 pF to VG. |
+| As above with 3.7 and 2 pF pump capacitors | PUMP -0.63 V, level with the AC nodes, but the bridge nMOS gate-drain 3.35 and 3.40 V at ss_cold (short) | Dropped. FEED and VG formed later. |
+| Pump hung from VRECT, 1 um XMK, 2 um XMF with wells on NFEED, 4 um XMFE | NFEED stayed near 2.2 V; bridge nMOS gate-drain 3.35 to 3.50 V (short) | The pump top forward-biased the XMF wells, so FEED formed late. XMF wells moved to VRECT and the devices widened (XMK 2 um, XMF 4 um, XMFE 10 um). |
+| As kept, with the XMCX well moved from VRECT to CLAMP | bridgestress and rectifier within 1 mV and 0.01 points of the figures above | Reverted. The chain's operating point at ss_cold (rail set by .ic) then failed and its transient fallback took the rail to 4.1 V, so chain printed no output figures. With FEED resting at VG's 0.08 V, XMCX keeps 3.22 V or less from gate to well (short). |
+| As kept, with VG resting at 0.065 V and 9.6 pF XCG | bridge nMOS gate-drain 3.291 V at ff_hot (short) | Too little margin. A 0.09 V rest gave 3.272 V but about 70 nA more off-state current at ff_hot (DC operating point), so the rest level is 0.08 V with the larger XCG. |
+
 ## Regulator core
 
 These notes record the design failures met while the regulator core was sized at tt and checked at ss_cold and ff_hot. Figures come from schematic simulations.
