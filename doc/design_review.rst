@@ -331,6 +331,88 @@ production trim was built. Each row names the runs that show it and its outcome.
      - loadstep at ff_hot: 1.1315 V and 1.2799 V with PG dropping, and at tt the same figures as before
        (1.1310 V and 1.2762 V).
 
+Review of the drawn core
+------------------------
+
+The landed macro, with the drawn core, the error model, the production trim and the datasheet, was reviewed
+by reading its netlists, layout script, benches, model and datasheet, with short runs of copies at one corner
+each, outside CI. Six faults were found. Each is listed with its outcome and the runs that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Bench, corner and figure seen
+   * - D1
+     - With the rail at 3.25 V and 3 mA the pump node PUMP1 peaks at 3.36 V (ff_hot), so the pump diodes
+       carry 3.34 V from gate to diffusion or bulk on every cycle, and at a carrier start PUMP1 falls to
+       -1.85 V (ss_cold), forward-biasing its n+ junctions into the substrate. The stress row read only the
+       bridge and dummy pMOS gates.
+     - High
+     - The pump nodes hang from VRECT: pMOS switches gated by the bridge gates tie them to the rail, 1.9 pF
+       to VRECT passes 0.79 of the AC swing, and the pump diodes are pMOS into a node held at VRECT, so every
+       pump diffusion is p+ in a well at VRECT or VH. VG rests at 0.08 V from the foot of the clamp divider,
+       because reading every device showed the bridge nMOS gate to drain at 3.32 to 3.36 V in the first
+       200 ns. Both benches print device_stress_v over every rectifier MOS and terminal pair from t = 0, the
+       device that sets it and substrate_low_v, with a row of at most 3.3 V on each.
+     - bridgestress at 3.25 V and 3 mA: device_stress_v 3.253, 3.266 and 3.270 V (tt, ss_cold, ff_hot, set by
+       the bridge nMOS gate to drain), against 3.332, 3.323 and 3.359 V before. substrate_low_v -0.437,
+       -0.603 and -0.430 V at the AC nodes, against -1.710, -1.850 and -1.380 V at PUMP before. rectifier:
+       efficiency 85.59, 86.84 and 73.36%, offstate 0.652, 0.503 and 0.922 uA.
+   * - D2
+     - The model was compared at the trimmed code on the same points on which it was calibrated, so a model
+       that ignored the code term would have passed the 3 mV row.
+     - Medium
+     - The model is compared on 72 closed-loop points apart from its calibration, at the trimmed code and at
+       codes -16, -8, +8 and +15, at 50 C and at rails and loads between the calibration values. The
+       comparison found a real error of the code term (0.66 mV at +15, tt), because the ladder gain was taken
+       with VOUT and the trim pins at 1.20 V for every code. The ladder is now taken at each code's own output,
+       in the model bench and in the steps bench, and the step table was written again.
+     - model on the extracted core (commit 4b02b09): agreement_mv 0.099, 0.090 and 0.152 mV (tt, ss_cold,
+       ff_hot), each worst at code +15, 85 C, 1.8 V and 3 mA. steps: table_error_mv 0, 0.475 and 0.313 mV
+       (commit 0cb93c5). A model without the code term misses code +15 by about 41 mV.
+   * - D3
+     - The ladder sensed VOUT at the pass device's end of a 270 um Metal3 bus that was pin along its whole
+       length, so 17 to 20 mV at 3 mA lay outside the loop.
+     - Medium
+     - The ladder top and Cc reach VOUT on a sense trunk of their own that joins the bus only under the VOUT
+       pin, drawn once at the middle of the pass device. The wide buses span only the pass device.
+     - Drops worked from the drawn geometry (doc/design_notes.md, Wiring drops at 3 mA): the error at the pin
+       is 0.07 mV at 3 mA (0.09 mV at 85 C). trim and dropout run at every corner in CI on the redrawn core.
+   * - D4
+     - The extracted devices carry pre_layout=0, which drops the models' gate overlap estimate, and the
+       extraction adds only the wiring on GATEPASS, so GATE-dependent figures read too good on the extracted
+       core.
+     - Low
+     - The sign-off's extraction writes the devices, so the case stands in signoff/pending under a key of the
+       project's own whose reason starts with 'tool:'. ``make schematic-core`` runs loop, loadstep and wakeup
+       on the schematic core at the three corners, and the datasheet quotes the worse figure.
+     - ``make pass-gate``: the pass device alone reads 0.584 pF with pre_layout=1 and 0.380 pF with
+       pre_layout=0 at tt and 20 uA (0.894 and 0.624 pF at 3 mA). The loss is the overlap length lov and the
+       offset dlq of sg13_hv_pmos; its outer fringe cfrw is zero either way.
+   * - D5
+     - The datasheet gave a trim range of -37 to +41 mV, the codes' own moves, while the production script
+       refuses a part at 1.240 V.
+     - Low
+     - The datasheet quotes the range of VOUT at code 0 that the step table and the script's own check
+       accept, once, and a unit test reads that sentence and checks both ends against the script.
+     - tests/test_production_trim.py: at each quoted end the part picks the end code and verifies, and one
+       digit beyond it is refused (exit 2).
+   * - D6
+     - A 0 to 3 mA step with 1 us edges took VOUT to 1.1225 V at ss_cold and its release to 1.2838 V on the
+       extracted core, and PG fell at every corner. The five earlier attempts were all switched or kicked
+       paths.
+     - High
+     - A faster linear loop (tail 4 uA, 40 kohm degeneration, Cc 4 pF, folding sinks 13 uA) and a
+       pass-current assist with no DC effect: a copy of the pass device coupled through 1 pF into the
+       cascode bias NCAS (doc/design_notes.md, Load-step response). Reviewed before it was drawn (below).
+     - loadstep on the extracted core: 1.1700, 1.1724 and 1.1629 V low and 1.2319, 1.2391 and 1.2359 V high
+       (tt, ss_cold, ff_hot). PG holds at tt and ss_cold and falls at ff_hot, which stays in signoff/pending.
+
 Runs
 ----
 

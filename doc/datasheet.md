@@ -114,13 +114,7 @@ like plain MOS diodes. As VRECT falls, the regulator drops out, and PG falls bef
 
 ### Load steps
 
-The regulator follows slow load changes over the whole 0 to 3 mA range, but not a step of the whole range
-in 1 us. Such a step takes VOUT down by 70 to 80 mV and its release up by 75 to 85 mV, and PG deasserts
-during the dip. The amplifier corrects the error through its compensation capacitor only, so a faster step
-gives a larger excursion. If your load can step by more than about 1 mA within a few microseconds, spread
-the step over time, and do not treat a short PG deassertion during such a step as a brown-out. With 100 ns
-edges the release overshoot is followed by an undershoot to about 1.167 V at tt, which deasserts PG a second
-time for about 2.5 us. Output capacitors other than 1 nF are not characterised.
+The regulator holds VOUT within 1.14 to 1.26 V through a 0 to 3 mA load step and its release with 1 us edges at every corner. Besides the slow, accurate loop through the error amplifier, a copy of the pass device's current is coupled into the amplifier's cascode bias, which speeds up GATE in whichever direction the load moves and draws no current without load. PG stays asserted through such a step at typical and slow corners. At fast devices, 85 C and 3.3 V the dip reaches about 1.155 to 1.163 V for about 0.3 us, below PG's falling trip, and PG deasserts briefly (see Open items). If your load can step by the whole range within 1 us, do not treat a PG deassertion shorter than 1 us during such a step as a brown-out. Steps with 100 ns edges take VOUT to about 1.10 and 1.29 V and deassert PG at every corner, so spread faster steps over at least 1 us. Output capacitors other than 1 nF are not characterised.
 
 ## Characteristics
 

@@ -134,11 +134,21 @@ The wake-up bench at tt showed a 1.39 V peak on VOUT and the start-up bench at f
 
 The loop bench at first read the margins at 10 points per decade with a linear magnitude crossing, which misjudged the GATE margin by up to 4 degrees. It now reads the crossing on the dB magnitude at 12 points per decade. Every operating point needed gmin stepping through the rppd ladder, so a nodeset near regulation was added. In ngspice control scripts, a `>` inside `let` is read as an output redirect, so the comparisons in `let` lines use `gt` and `lt`. The wake-up bench first measured its Cc replica by driving it from a current source, which left the operating point singular. It now drives the replica with a voltage ramp and reads its current.
 
-### Load-step response (open)
+### Load-step response
 
-The first cut cannot follow a 0 to 3 mA load step with 1 us edges. The only fast path to GATE is Cc, and the gate charge that a 3 mA step needs (about 0.5 V on 0.6 to 0.9 pF) then costs VOUT about that charge over Cc, close to 0.1 V. On the loadstep bench (schematic) VOUT falls to 1.1121, 1.1047 and 1.1098 V on the step and rises to 1.2949, 1.3012 and 1.3011 V on the release (tt, ss_cold, ff_hot), and PG falls at every corner. Five changes were tried. The last one, a step detector with capacitive kicks on GATE, came closest. It was a change of the amplifier's structure, so it was reviewed before it was drawn, and the review (doc/design_review.rst) found two faults of high severity in it. It was therefore withdrawn, the drawn core keeps the first cut, and the three load-step rows stand in signoff/pending.
+A chip that wakes its logic draws 0 to 3 mA from VOUT with edges of about 1 us. The analysis below sets what the regulator must do, and the attempts that follow it are numbered in one series with the five earlier ones.
 
-The attempts, each recorded in the note named:
+**Response time.** A load that ramps at dI/dt onto the 1 nF load capacitor and is not answered for a time t takes VOUT down by (dI/dt) t^2 / 2C. At 3 mA/us that is 15 mV after 100 ns, 34 mV after 150 ns and 60 mV after 200 ns. The load_step_low row (1.14 V) therefore allows about 200 ns, and staying above PG's falling trip (1.165 to 1.173 V, about 30 mV down) about 140 ns. With 100 ns edges, 60 mV allows about 60 ns. The first cut crossed over near 150 kHz and answered in about 1 us.
+
+**Charge on GATE.** On the loadstep bench at tt (schematic) GATE moves from 1.836 V at the ladder current to 1.340 V at 3 mA, 0.50 V on a pass gate of 0.58 pF at 20 uA and 0.89 pF at 3 mA (loop bench, gate_cap_pf), about 0.37 pC. The pass device leaves weak inversion after about 0.2 V of that swing, so the first 0.3 mA needs about 0.2 V within 100 to 150 ns, an average of 1 to 2 uA into GATE while VOUT has fallen by only 15 to 30 mV. Two paths move GATE. Cc carries Cc dVOUT/dt into GATE through the cascode, which moves GATE by Cc/C_gate times the change of VOUT (3.4 to 5 with 3 pF). The input stage adds gm1 times the error at FB (0.09 uA for 15 mV at 6 uS).
+
+**What bounds a linear path.** Broken at GATE, the local loop through Cc crosses over near gm_pass Cc / (2 pi C_load C_gate). The pass gm is 30 times higher at 3 mA than at 20 uA, and the crossover must stay below the CC-node pole, gm_cascode / (2 pi Cc). With 6 uA in each folding branch this caps Cc near 3 pF. A transconductance gm_f straight from VOUT into GATE adds a second integrator at light load, and the loop through the pass device and the load then keeps a margin of only atan(omega_c Cc / gm_f), which limits gm_f to a few uS at 20 uA. Any fast path therefore needs one of three things: more cascode current, so that Cc can grow, a path whose gain is zero at DC, or one that acts mainly in the middle of the load range.
+
+**Release.** When the load falls, the pass device keeps its current until GATE rises by the same 0.5 V, and the excess charges the 1 nF. Once GATE is at the rail only the ladder's 20 uA pulls VOUT back, at 20 mV/us, and the loop then comes out of the rail late and undershoots. The release therefore needs the same GATE speed as the step, in the other direction.
+
+**Quiescent budget.** The first cut drew 40.8 uA of the 60 uA quiescent row at tt. Of the 19 uA free, the fast path may take 12 uA, data recovery will need 6 uA, and about 1 uA stays as margin.
+
+**Earlier attempts.** The first cut fell to 1.1121, 1.1047 and 1.1098 V on the step and rose to 1.2949, 1.3012 and 1.3011 V on the release (tt, ss_cold, ff_hot, schematic), with PG falling at every corner. Five switched or kicked paths were tried, each recorded in the note named. The best was withdrawn after its review (doc/design_review.rst, K1 and K2).
 
 | Attempt | Note | Best figures (schematic) | Outcome |
 |---|---|---|---|
@@ -148,10 +158,50 @@ The attempts, each recorded in the note named:
 | 4. Step detector with capacitive kicks, three up-kick returns | Step detector with capacitive kicks (withdrawn), Release overshoot at ff_hot | 1.1438 V and 1.2685 V at ff_hot, PG at 1.144 V or more | release overshoot 8.5 mV over at ff_hot, withdrawn by its review (K1, K2) |
 | 5. Kicks with the up kick blocked below the target | Operating point with the kick path, Release overshoot at ff_hot | 1.2554 V and 5.89 us wake-up at ff_hot | start-up bench stalled at tt |
 
-The analysis in the first paragraph sets the scale of the problem. Any fix must move about 0.5 V of gate swing
-on 0.6 to 0.9 pF within about 1 us, in both directions, without a limit cycle and within the quiescent
-budget, which only a metered one-shot kick with blanking appears to do. That is a new design and was not
-attempted.
+**Choice.** Two measures were combined. The first spends the quiescent budget on a faster linear loop. The tail goes from 2 to 4 uA with half the degeneration (gm1 about 12 uS), Cc from 3 to 4 pF (crossover near 200 kHz), and the folding sinks from 7 to 13 uA, which raises the cascode gm and the CC-node pole so that the GATE break keeps its margin with the larger Cc. The second is a pass-current assist with no DC effect. A copy of the pass device (0.5 um by 2 um, about 1/3840, gate on GATEPASS), capped near 0.25 uA by XMLIMIT from PBIAS, develops its current across 1 Mohm (XRCOPY), and 1 pF (XCCOPY) couples that into NCAS, the gate node of both nMOS cascodes. A change of pass current moves both cascodes together. The output-side cascode answers at GATE at once, while the other side reaches GATE only through the pMOS mirror, so GATE is pushed further in the direction in which it already moves, down on a step and up on a release, for the mirror's response time. The assist draws no current without load and about 0.25 uA at 1 mA or more. The quiescent bench prints the fast path's share (fast_path_ua).
+
+The other continuous candidates were set aside for these reasons:
+
+| Candidate | Reason |
+|---|---|
+| Input stage whose current grows with the error (class AB, adaptive tail) | A weak-inversion pair gains one e-fold per 35 mV, so 15 mV at FB adds less than half of the tail. More needs a gain stage with a dead zone in front, which is the comparator-driven kind already tried five times. |
+| Low-impedance buffer on the pass gate | An nMOS follower cannot lift GATE to within 0.4 V of a 3.3 V rail at light load, and a pMOS follower cannot bring it down to 0.65 V at 1.8 V and 3 mA at ss_cold. A buffer also moves the GATE pole into the local Cc loop, whose crossover is 30 times higher at 3 mA. |
+| Sink on VOUT turned on above the target | Driven from GATE it acts only after the pass device is off, so the release peak is unchanged. Driven from its own amplifier its offset must stay inside the 10 to 20 mV between the trimmed output and the PG trip, which 40 mismatch samples would not hold. |
+| Capacitively coupled differentiator from VOUT into a mirror on GATE | At the local crossover it adds to Cc, and at 3 mA it takes the GATE-break margin with it. |
+| Load-proportional DC bias of the folding branches | Tried as attempt 8a below. It gave the best dips, but the operating point at ss_cold found a second solution. |
+
+The attempts, each with its figures from `signoff sim` runs of copies of the loadstep and loop benches on the schematic, one corner at a time. VOUT low and high are the load_step_low and load_step_high figures, and PG says whether load_step_power_good held.
+
+| Attempt | Change | VOUT low and high at tt (V) | At ff_hot (V) | GATE-break margin (deg) | Outcome |
+|---|---|---|---|---|---|
+| 6 | Load-dependent Cc: 9 pF more in series with a pMOS switch on VOUT, closed by a pass-current copy below about 50 uA | not settled before the step | | 34.5 and 28.2 at no load (tt) | Rejected. The switched 12 pF leaves the local loop at light load with too little margin, and the start-up overshoot decays only through the ladder. |
+| 7 | Faster linear loop alone: tail 4 uA, 40 kohm, Cc 4 pF, sinks 10.5 uA | 1.1490 and 1.2623, PG falls | | 51.3 at tt | Rejected. load_step_high misses by 2.3 mV at tt, and PG falls. |
+| 8a | As 7 with the pass-current copy fed into NCAS as DC, capped at 0.25 to 0.5 uA | 1.1637 and 1.2263, PG held | 1.1554 and 1.2239, PG falls | 50.9 at tt, 51.2 at ff_hot | Rejected. The loop bench's operating point at ss_cold and 1 mA settles at VOUT 1.163 V, 38 mV low, after a previous case, and at 3 mA it fails. Without a cap the copy latched GATE at 0.64 V at code -16 and 3 mA at tt. |
+| 8b | As 7 with the copy coupled through 1 pF, sinks 12 uA | 1.1636 and 1.2388, PG held | 1.1544 and 1.2451, PG falls | 50.9 at tt, 49.1 at ff_hot | Kept with sinks of 13 uA (below). Every operating point of the loop bench converges. |
+| 8c | 8b with Cc of 3.6 pF, or with Cc of 4.5 pF and a 4.5 uA tail | 1.1594 and 1.2424 (3.6 pF) | 1.1491 (3.6 pF), 1.1601 and PG held (4.5 pF) | 53.0 (3.6 pF), 40.4 (4.5 pF) at ff_hot | Rejected. The larger Cc holds PG at ff_hot but leaves 40 deg with the loop broken at GATE. |
+
+The design kept is 8b with folding sinks of 13 uA (74 um, 15.4 kohm). Its figures, from a `signoff sim` run of the loop, loadstep and wakeup benches at the three corners on the extracted core of commit c94e5d9 and from `make schematic-core` on commit dd5b58d, whose core is the same, are below. The schematic core keeps the pass gate's overlap capacitance that the extracted devices lose (D4), so its figures are the worse ones for the load steps.
+
+| Figure | View | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| load_step_low, vout_min_v (V) | extracted | 1.1700 | 1.1724 | 1.1629 |
+| load_step_high, vout_max_v (V) | extracted | 1.2319 | 1.2391 | 1.2359 |
+| load_step_power_good, pg_min_v (V) | extracted | 1.1701 | 1.1724 | 0.0077 (PG falls) |
+| vout_min_fast_v and vout_max_fast_v, 100 ns edges (V) | extracted | 1.1134, 1.2764 | 1.1066, 1.2907 | 1.1024, 1.2748 |
+| phase_margin, least (deg) | extracted | 67.49 | 73.07 | 62.60 |
+| phase_margin_gate, least (deg) | extracted | 53.48 | 56.52 | 51.38 |
+| wakeup, settle_us | extracted | 5.26 | 7.09 | 4.97 |
+| load_step_low, vout_min_v (V) | schematic | 1.1634 | 1.1667 | 1.1541 |
+| load_step_high, vout_max_v (V) | schematic | 1.2402 | 1.2465 | 1.2462 |
+| load_step_power_good, pg_min_v (V) | schematic | 1.1635 | 1.1667 | -0.0003 (PG falls) |
+| vout_min_fast_v and vout_max_fast_v, 100 ns edges (V) | schematic | 1.0974, 1.2888 | 1.0920, 1.3023 | 1.0839, 1.2891 |
+| phase_margin, least (deg) | schematic | 64.51 | 70.51 | 59.26 |
+| phase_margin_gate, least (deg) | schematic | 53.64 | 56.50 | 52.88 |
+| wakeup, settle_us | schematic | 5.16 | 6.89 | 4.21 |
+
+The load_step_low and load_step_high rows are met at every corner on both views. load_step_power_good is met at tt and ss_cold. At ff_hot VOUT dips to 1.1629 V on the extracted core and to 1.1541 V on the schematic, below PG's falling trip of about 1.173 V there, for about 0.3 us, and PG falls. The comparator is fastest at ff_hot, so a dip that the delay hides at tt is seen there. Attempt 8c shows that a larger Cc holds PG at ff_hot, but only at the cost of the margin with the loop broken at GATE, which is a row already met. The row stays in signoff/pending with attempts 6, 7, 8a, 8b and 8c named, and with attempts 1 to 5 before them.
+
+With 100 ns edges, which gate nothing, VOUT still reaches 1.10 and 1.29 V and PG falls at every corner, because 60 mV allows only 60 ns.
 
 ### Step detector with capacitive kicks (withdrawn)
 
