@@ -596,6 +596,7 @@ def amplifier_nmos():
         Mos("XMSTACK1", "n", "STACK1", "STACK1", "VSS", 2, 2, 1),
         Mos("XMENN", "n", "ENB", "EN", "VSS", 1, 0.6, 1),
         Mos("XMOFFN", "n", "NBIAS", "ENB", "VSS", 2, 0.6, 1),
+        Mos("XMCOPYOFF", "n", "COPY", "ENB", "VSS", 2, 0.6, 1),
     ]
 
 

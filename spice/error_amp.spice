@@ -1,6 +1,6 @@
 * Error amplifier
 
-.subckt error_amp VRECT EN VREF FB GATE CC IBAMP NCAS PBIAS VSS
+.subckt error_amp VRECT EN ENB VREF FB GATE CC IBAMP NCAS PBIAS VSS
 
 * enable inverter
 XMENP ENB EN VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; gate sees the rail
