@@ -413,6 +413,70 @@ each, outside CI. Six faults were found. Each is listed with its outcome and the
      - loadstep on the extracted core: 1.1700, 1.1724 and 1.1629 V low and 1.2319, 1.2391 and 1.2359 V high
        (tt, ss_cold, ff_hot). PG holds at tt and ss_cold and falls at ff_hot, which stays in signoff/pending.
 
+Review of the pass-current assist
+---------------------------------
+
+The changed amplifier (doc/design_notes.md, Load-step response) was reviewed before it was drawn, by one
+reviewer that had no part in it and was given only the specification and the changed plan with its netlists.
+The reviewer worked the asked cases through ngspice decks of its own on the schematic, with the bias and
+power-good blocks and the bench's rail, and checked its loop-gain method against a known loop. It found five
+faults. The release at zero load, a second step within 20 us, 100 ns steps, wake-up, start-up ramps and the
+1.8 V rail at ss_cold were found sound, and a rail sweep up and down found no second operating point. The
+reviewer did not check the extracted layout, the rectifier, the loaded-decay PG rows, noise or mismatch away
+from tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Bench, corner and figure seen
+   * - A1
+     - A 0 to 3 mA step with 1 us edges at ff_hot takes VOUT to 1.1557 V, below PG's falling trip of
+       1.1740 V, and PG is low for 3.2 us. At fast devices, 85 C and 1.8 V it is 1.1536 V. The dip bottoms
+       0.27 us into the ramp, before the assist has moved NCAS by more than 14 mV.
+     - High
+     - Not mended. A copy ten times faster gave 1.163 V at ff_hot with PG still low (reviewer's run), and the
+       larger Cc that holds PG (attempt 8c) costs the GATE-break margin. The row stays in signoff/pending
+       with ten recorded attempts.
+     - loadstep at ff_hot: 1.1629 V on the extracted core and 1.1541 V on the schematic core, PG falls.
+       ``make crossings``: PG falls at ff_hot_1v8 and ss_bcs_hot_1v8 too.
+   * - A2
+     - The same step at tt dips to 1.1649 V, 7.9 mV under the static falling trip, and PG holds only through
+       the comparator's delay. An offset of +3.4 mV at PG's reference input (2 sigma of its mismatch) drops
+       PG.
+     - Medium
+     - Not mended, for the reason of A1. The load_step_power_good row runs without mismatch, and the
+       datasheet tells you not to treat a PG deassertion shorter than 1 us during a full-range step as a
+       brown-out.
+     - loadstep at tt: pg_min_v 1.1701 V on the extracted core and 1.1635 V on the schematic core.
+   * - A3
+     - Broken at GATE at 0 C and 3.3 V, the loop keeps 38.2 deg at 3 mA with slow devices and 39.0 deg with
+       fast devices, because the 4 pF Cc brings the local crossover (7.1 MHz) onto the CC-node pole.
+     - High
+     - Not mended. Three sizings of the new amplifier were tried at both crossings (doc/design_notes.md,
+       GATE-break margin at 0 C and 3.3 V), and each that reaches 45 deg gives up load-step figures. The
+       case stays in signoff/pending.
+     - ``make crossings`` (extracted core): 37.80 and 38.15 deg at ss_cold_3v3 and ff_wcs_cold_3v3.
+   * - A4
+     - When EN falls with 3 mA on a 3.3 V rail, NCAS collapses in about 0.2 us and XCCOPY drags COPY to -0.55
+       to -0.62 V, so the copy device sees 3.85 to 3.92 V from drain to source and well for about 1 us.
+     - Medium
+     - XMCOPYOFF (2 um by 0.6 um, gate on ENB) holds COPY at VSS while EN is low.
+     - The reviewer's shutdown deck on the mended netlist: COPY falls to -6 mV at ff_hot and -4 mV at tt, and
+       the copy device's largest drain-source voltage is 3.305 V, the rail itself.
+   * - A5
+     - The same EN fall couples VOUT's fall through Cc into CC, which reaches -0.26 to -0.39 V and
+       forward-biases the n+ junctions of XMSINKR and XMCASR. This existed before, and Cc grew from 3 to
+       4 pF.
+     - Low
+     - Accepted. At 0.4 V of forward bias the junctions pass far less than a microampere for about 1 us,
+       which injects no charge that matters into the substrate, and the core is off.
+     - The same deck: CC falls to -0.277 V at ff_hot and -0.348 V at tt.
+
 Runs
 ----
 
@@ -426,6 +490,11 @@ time. The rectifier, bias and power-good are schematics in every run. The regula
 the C1, C2, C5 and C6 figures and in the copies with the pass gate tied to VRECT, and the extracted core in
 the other C3 figures, in the pg figures of C4 and in C7. The pgtrip figures of C4 do not include the core. The K rows come from the
 review's hand calculations, and their outcome column quotes ``signoff sim`` runs on the schematic.
+
+The figures of the review of the drawn core and of the pass-current assist come from ``signoff sim`` runs of
+the bench named at the corner named, on the core of commit c94e5d9, from ``make schematic-core`` and
+``make crossings`` on commit dd5b58d, and, where a row says so, from the reviewer's own decks, which are not
+part of the project.
 
 The figures of the faults found by later runs come from ``signoff sim`` runs of the bench named, at the
 corner named, with crossings/crossings.toml for the crossing corners. The X1 attempts and the pgtrip figures

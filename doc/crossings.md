@@ -13,102 +13,106 @@ signoff/jelvreg.toml names. CI does not run it. Every row is quoted as signoff j
 
 | Block | Bench | Corner | Row | Result |
 |---|---|---|---|---|
-| rectifier | rectifier | ss_cold_3v3 | rectifier_efficiency | met on the schematic: 86.6988 % (at least 65) at ss_cold_3v3 |
-| rectifier | rectifier | ss_cold_3v3 | bridge_gate_start | met on the schematic: 2.88488 V (at most 3.3) at ss_cold_3v3 |
+| rectifier | rectifier | ss_cold_3v3 | rectifier_efficiency | met on the schematic: 86.8402 % (at least 65) at ss_cold_3v3 |
+| rectifier | rectifier | ss_cold_3v3 | bridge_gate_start | met on the schematic: 2.85286 V (at most 3.3) at ss_cold_3v3 |
+| rectifier | rectifier | ss_cold_3v3 | rectifier_device_stress_start | met on the schematic: 2.99592 V (at most 3.3) at ss_cold_3v3 |
 | bias | startup | ss_cold_3v3 | bias_startup | met on the schematic: 0.872949 uA (at least 0.5) at ss_cold_3v3 |
-| bias | startup | ss_cold_3v3 | startup_overshoot | met on the schematic: 1.22467 V (at most 1.32) at ss_cold_3v3; 2 values from 1.2033 to 1.2247 |
-| bias | startup | ss_cold_3v3 | startup_settled | met on the schematic: 0.868 mV (at most 12) at ss_cold_3v3 |
-| regulator_core | loop | ss_cold_3v3 | phase_margin | met on the schematic: 73.1568 deg (at least 45) at ss_cold_3v3; 15 values from 73.157 to 88.435 |
-| regulator_core | loop | ss_cold_3v3 | phase_margin_gate | missed on the schematic: 37.9738 deg (at least 45) at ss_cold_3v3; 5 values from 37.974 to 75.117, 1 outside |
-| regulator_core | wakeup | ss_cold_3v3 | wakeup | met on the schematic: 8.00975 us (at most 10) at ss_cold_3v3 |
-| regulator_core | loadstep | ss_cold_3v3 | load_step_low | met on the schematic: 1.1421 V (at least 1.14) at ss_cold_3v3 |
-| regulator_core | loadstep | ss_cold_3v3 | load_step_high | missed on the schematic: 1.26698 V (at most 1.26) at ss_cold_3v3 |
-| regulator_core | loadstep | ss_cold_3v3 | load_step_power_good | missed on the schematic: -0.00112547 V (at least 0.84) at ss_cold_3v3 |
+| bias | startup | ss_cold_3v3 | startup_overshoot | met on the schematic: 1.24334 V (at most 1.32) at ss_cold_3v3; 2 values from 1.2212 to 1.2433 |
+| bias | startup | ss_cold_3v3 | startup_settled | met on the schematic: 0.87 mV (at most 12) at ss_cold_3v3 |
+| regulator_core | loop | ss_cold_3v3 | phase_margin | met on the schematic: 72.6709 deg (at least 45) at ss_cold_3v3; 15 values from 72.671 to 89.328 |
+| regulator_core | loop | ss_cold_3v3 | phase_margin_gate | missed on the schematic: 37.8026 deg (at least 45) at ss_cold_3v3; 5 values from 37.803 to 66.67, 1 outside |
+| regulator_core | wakeup | ss_cold_3v3 | wakeup | met on the schematic: 7.09072 us (at most 10) at ss_cold_3v3 |
+| regulator_core | loadstep | ss_cold_3v3 | load_step_low | met on the schematic: 1.17364 V (at least 1.14) at ss_cold_3v3 |
+| regulator_core | loadstep | ss_cold_3v3 | load_step_high | met on the schematic: 1.22647 V (at most 1.26) at ss_cold_3v3 |
+| regulator_core | loadstep | ss_cold_3v3 | load_step_power_good | met on the schematic: 1.17369 V (at least 0.84) at ss_cold_3v3 |
 | power_good | pgtrip | ss_cold_3v3 | (none) | no row was judged, exit 0: pgtrip ss_cold_3v3: ok=3.3, rise=3.445e-05, slowfall=0.00014936, fastfall=0.00027328, threshold=1.1707..1.1793, threshold_v=1.1707..1.1793, rise_threshold_v=1.1793, fall_threshold_v=1.1707, fall=1.1496, decay_fall_3ma_v=1.1496 Not a sign-off. Schematic of bias, power_good; runs in build/signoff/crossings.sim.pgtrip/spec |
-| rectifier | rectifier | ff_hot_1v8 | rectifier_efficiency | met on the schematic: 71.9981 % (at least 65) at ff_hot_1v8 |
-| rectifier | rectifier | ff_hot_1v8 | bridge_gate_start | met on the schematic: 2.77748 V (at most 3.3) at ff_hot_1v8 |
+| rectifier | rectifier | ff_hot_1v8 | rectifier_efficiency | met on the schematic: 73.3575 % (at least 65) at ff_hot_1v8 |
+| rectifier | rectifier | ff_hot_1v8 | bridge_gate_start | met on the schematic: 2.76653 V (at most 3.3) at ff_hot_1v8 |
+| rectifier | rectifier | ff_hot_1v8 | rectifier_device_stress_start | met on the schematic: 3.01007 V (at most 3.3) at ff_hot_1v8 |
 | bias | startup | ff_hot_1v8 | bias_startup | met on the schematic: 1.3011 uA (at least 0.5) at ff_hot_1v8 |
-| bias | startup | ff_hot_1v8 | startup_overshoot | met on the schematic: 1.23566 V (at most 1.32) at ff_hot_1v8; 2 values from 1.2119 to 1.2357 |
-| bias | startup | ff_hot_1v8 | startup_settled | met on the schematic: 0.696 mV (at most 12) at ff_hot_1v8 |
-| regulator_core | loop | ff_hot_1v8 | phase_margin | met on the schematic: 61.9441 deg (at least 45) at ff_hot_1v8; 15 values from 61.944 to 86.653 |
-| regulator_core | loop | ff_hot_1v8 | phase_margin_gate | met on the schematic: 65.5687 deg (at least 45) at ff_hot_1v8; 5 values from 65.569 to 74.265 |
-| regulator_core | wakeup | ff_hot_1v8 | wakeup | met on the schematic: 3.28961 us (at most 10) at ff_hot_1v8 |
-| regulator_core | loadstep | ff_hot_1v8 | load_step_low | missed on the schematic: 1.11621 V (at least 1.14) at ff_hot_1v8 |
-| regulator_core | loadstep | ff_hot_1v8 | load_step_high | missed on the schematic: 1.2917 V (at most 1.26) at ff_hot_1v8 |
-| regulator_core | loadstep | ff_hot_1v8 | load_step_power_good | missed on the schematic: -0.000369414 V (at least 0.84) at ff_hot_1v8 |
+| bias | startup | ff_hot_1v8 | startup_overshoot | met on the schematic: 1.23935 V (at most 1.32) at ff_hot_1v8; 2 values from 1.2158 to 1.2393 |
+| bias | startup | ff_hot_1v8 | startup_settled | met on the schematic: 1.646 mV (at most 12) at ff_hot_1v8 |
+| regulator_core | loop | ff_hot_1v8 | phase_margin | met on the schematic: 61.5564 deg (at least 45) at ff_hot_1v8; 15 values from 61.556 to 86.974 |
+| regulator_core | loop | ff_hot_1v8 | phase_margin_gate | met on the schematic: 58.0945 deg (at least 45) at ff_hot_1v8; 5 values from 58.094 to 65.463 |
+| regulator_core | wakeup | ff_hot_1v8 | wakeup | met on the schematic: 4.96991 us (at most 10) at ff_hot_1v8 |
+| regulator_core | loadstep | ff_hot_1v8 | load_step_low | met on the schematic: 1.16129 V (at least 1.14) at ff_hot_1v8 |
+| regulator_core | loadstep | ff_hot_1v8 | load_step_high | met on the schematic: 1.24216 V (at most 1.26) at ff_hot_1v8 |
+| regulator_core | loadstep | ff_hot_1v8 | load_step_power_good | missed on the schematic: -0.000432278 V (at least 0.84) at ff_hot_1v8 |
 | power_good | pgtrip | ff_hot_1v8 | (none) | no row was judged, exit 0: pgtrip ff_hot_1v8: ok=1.8, rise=3.1787e-05, slowfall=9.7624e-05, fastfall=0.00017297, threshold=1.1723..1.1765, threshold_v=1.1723..1.1765, rise_threshold_v=1.1765, fall_threshold_v=1.1723, fall=1.1589, decay_fall_3ma_v=1.1589 Not a sign-off. Schematic of bias, power_good; runs in build/signoff/crossings.sim.pgtrip/spec |
-| rectifier | rectifier | ss_bcs_hot_1v8 | rectifier_efficiency | met on the schematic: 83.0652 % (at least 65) at ss_bcs_hot_1v8 |
-| rectifier | rectifier | ss_bcs_hot_1v8 | bridge_gate_start | met on the schematic: 2.83169 V (at most 3.3) at ss_bcs_hot_1v8 |
-| bias | startup | ss_bcs_hot_1v8 | bias_startup | met on the schematic: 1.30161 uA (at least 0.5) at ss_bcs_hot_1v8 |
-| bias | startup | ss_bcs_hot_1v8 | startup_overshoot | met on the schematic: 1.244 V (at most 1.32) at ss_bcs_hot_1v8; 2 values from 1.2101 to 1.244 |
-| bias | startup | ss_bcs_hot_1v8 | startup_settled | met on the schematic: 1.154 mV (at most 12) at ss_bcs_hot_1v8 |
-| regulator_core | loop | ss_bcs_hot_1v8 | phase_margin | met on the schematic: 62.4557 deg (at least 45) at ss_bcs_hot_1v8; 15 values from 62.456 to 86.695 |
-| regulator_core | loop | ss_bcs_hot_1v8 | phase_margin_gate | met on the schematic: 65.1114 deg (at least 45) at ss_bcs_hot_1v8; 5 values from 65.111 to 74.36 |
-| regulator_core | wakeup | ss_bcs_hot_1v8 | wakeup | met on the schematic: 4.51311 us (at most 10) at ss_bcs_hot_1v8 |
-| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_low | missed on the schematic: 1.10968 V (at least 1.14) at ss_bcs_hot_1v8 |
-| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_high | missed on the schematic: 1.29489 V (at most 1.26) at ss_bcs_hot_1v8 |
-| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_power_good | missed on the schematic: -0.000801803 V (at least 0.84) at ss_bcs_hot_1v8 |
+| rectifier | rectifier | ss_bcs_hot_1v8 | rectifier_efficiency | met on the schematic: 83.4311 % (at least 65) at ss_bcs_hot_1v8 |
+| rectifier | rectifier | ss_bcs_hot_1v8 | bridge_gate_start | met on the schematic: 2.82209 V (at most 3.3) at ss_bcs_hot_1v8 |
+| rectifier | rectifier | ss_bcs_hot_1v8 | rectifier_device_stress_start | met on the schematic: 3.00507 V (at most 3.3) at ss_bcs_hot_1v8 |
+| bias | startup | ss_bcs_hot_1v8 | bias_startup | met on the schematic: 1.3016 uA (at least 0.5) at ss_bcs_hot_1v8 |
+| bias | startup | ss_bcs_hot_1v8 | startup_overshoot | met on the schematic: 1.26295 V (at most 1.32) at ss_bcs_hot_1v8; 2 values from 1.2354 to 1.263 |
+| bias | startup | ss_bcs_hot_1v8 | startup_settled | met on the schematic: 0.581 mV (at most 12) at ss_bcs_hot_1v8 |
+| regulator_core | loop | ss_bcs_hot_1v8 | phase_margin | met on the schematic: 60.9993 deg (at least 45) at ss_bcs_hot_1v8; 15 values from 60.999 to 86.772 |
+| regulator_core | loop | ss_bcs_hot_1v8 | phase_margin_gate | met on the schematic: 55.3841 deg (at least 45) at ss_bcs_hot_1v8; 5 values from 55.384 to 65.92 |
+| regulator_core | wakeup | ss_bcs_hot_1v8 | wakeup | met on the schematic: 4.00161 us (at most 10) at ss_bcs_hot_1v8 |
+| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_low | met on the schematic: 1.1592 V (at least 1.14) at ss_bcs_hot_1v8 |
+| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_high | met on the schematic: 1.24312 V (at most 1.26) at ss_bcs_hot_1v8 |
+| regulator_core | loadstep | ss_bcs_hot_1v8 | load_step_power_good | missed on the schematic: -0.000905268 V (at least 0.84) at ss_bcs_hot_1v8 |
 | power_good | pgtrip | ss_bcs_hot_1v8 | (none) | no row was judged, exit 0: pgtrip ss_bcs_hot_1v8: ok=1.8, rise=3.1496e-05, slowfall=9.7848e-05, fastfall=0.00017302, threshold=1.1721..1.1762, threshold_v=1.1721..1.1762, rise_threshold_v=1.1762, fall_threshold_v=1.1721, fall=1.1573, decay_fall_3ma_v=1.1573 Not a sign-off. Schematic of bias, power_good; runs in build/signoff/crossings.sim.pgtrip/spec |
-| rectifier | rectifier | ff_wcs_cold_3v3 | rectifier_efficiency | met on the schematic: 84.7758 % (at least 65) at ff_wcs_cold_3v3 |
-| rectifier | rectifier | ff_wcs_cold_3v3 | bridge_gate_start | met on the schematic: 2.78884 V (at most 3.3) at ff_wcs_cold_3v3 |
-| bias | startup | ff_wcs_cold_3v3 | bias_startup | met on the schematic: 0.875973 uA (at least 0.5) at ff_wcs_cold_3v3 |
-| bias | startup | ff_wcs_cold_3v3 | startup_overshoot | met on the schematic: 1.22948 V (at most 1.32) at ff_wcs_cold_3v3; 2 values from 1.2024 to 1.2295 |
-| bias | startup | ff_wcs_cold_3v3 | startup_settled | met on the schematic: 2.348 mV (at most 12) at ff_wcs_cold_3v3 |
-| regulator_core | loop | ff_wcs_cold_3v3 | phase_margin | met on the schematic: 72.7179 deg (at least 45) at ff_wcs_cold_3v3; 15 values from 72.718 to 88.367 |
-| regulator_core | loop | ff_wcs_cold_3v3 | phase_margin_gate | missed on the schematic: 38.2681 deg (at least 45) at ff_wcs_cold_3v3; 5 values from 38.268 to 74.995, 1 outside |
-| regulator_core | wakeup | ff_wcs_cold_3v3 | wakeup | met on the schematic: 7.5133 us (at most 10) at ff_wcs_cold_3v3 |
-| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_low | met on the schematic: 1.14424 V (at least 1.14) at ff_wcs_cold_3v3 |
-| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_high | missed on the schematic: 1.26811 V (at most 1.26) at ff_wcs_cold_3v3 |
-| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_power_good | missed on the schematic: -0.000189913 V (at least 0.84) at ff_wcs_cold_3v3 |
+| rectifier | rectifier | ff_wcs_cold_3v3 | rectifier_efficiency | met on the schematic: 85.6332 % (at least 65) at ff_wcs_cold_3v3 |
+| rectifier | rectifier | ff_wcs_cold_3v3 | bridge_gate_start | met on the schematic: 2.7786 V (at most 3.3) at ff_wcs_cold_3v3 |
+| rectifier | rectifier | ff_wcs_cold_3v3 | rectifier_device_stress_start | met on the schematic: 2.99224 V (at most 3.3) at ff_wcs_cold_3v3 |
+| bias | startup | ff_wcs_cold_3v3 | bias_startup | met on the schematic: 0.875972 uA (at least 0.5) at ff_wcs_cold_3v3 |
+| bias | startup | ff_wcs_cold_3v3 | startup_overshoot | met on the schematic: 1.22217 V (at most 1.32) at ff_wcs_cold_3v3; 2 values from 1.2181 to 1.2222 |
+| bias | startup | ff_wcs_cold_3v3 | startup_settled | met on the schematic: 2.35 mV (at most 12) at ff_wcs_cold_3v3 |
+| regulator_core | loop | ff_wcs_cold_3v3 | phase_margin | met on the schematic: 71.5463 deg (at least 45) at ff_wcs_cold_3v3; 15 values from 71.546 to 89.349 |
+| regulator_core | loop | ff_wcs_cold_3v3 | phase_margin_gate | missed on the schematic: 38.1534 deg (at least 45) at ff_wcs_cold_3v3; 5 values from 38.153 to 68.184, 1 outside |
+| regulator_core | wakeup | ff_wcs_cold_3v3 | wakeup | met on the schematic: 6.31159 us (at most 10) at ff_wcs_cold_3v3 |
+| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_low | met on the schematic: 1.17464 V (at least 1.14) at ff_wcs_cold_3v3 |
+| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_high | met on the schematic: 1.22618 V (at most 1.26) at ff_wcs_cold_3v3 |
+| regulator_core | loadstep | ff_wcs_cold_3v3 | load_step_power_good | met on the schematic: 1.17465 V (at least 0.84) at ff_wcs_cold_3v3 |
 | power_good | pgtrip | ff_wcs_cold_3v3 | (none) | no row was judged, exit 0: pgtrip ff_wcs_cold_3v3: ok=3.3, rise=3.5401e-05, slowfall=0.0001486, fastfall=0.00027311, threshold=1.1714..1.1802, threshold_v=1.1714..1.1802, rise_threshold_v=1.1802, fall_threshold_v=1.1714, fall=1.1546, decay_fall_3ma_v=1.1546 Not a sign-off. Schematic of bias, power_good; runs in build/signoff/crossings.sim.pgtrip/spec |
 
 ## Commands and printed figures
 
 - `signoff sim crossings/crossings.toml rectifier --corner ss_cold_3v3 --samples 0`
-  - rectifier ss_cold_3v3: efficiency_pct=86.699, peak_diff_v=3.4318, pmos_vgs_max_v=2.8849, pmos_vgd_max_v=2.8161, pmos_vgw_max_v=2.8161, pmos_gate_start_max_v=2.8849
+  - rectifier ss_cold_3v3: efficiency_pct=86.84, peak_diff_v=3.4107, pmos_vgs_max_v=2.8529, pmos_vgd_max_v=2.7913, pmos_vgw_max_v=2.7913, pmos_gate_start_max_v=2.8529, device_stress_v=2.9959, substrate_low_v=-0.51651
 - `signoff sim crossings/crossings.toml startup --corner ss_cold_3v3 --samples 0`
-  - startup ss_cold_3v3: bias_fast=8.7295e-07, bias_slow=8.7295e-07, peak_fast=1.2033, peak_slow=1.2247, settled_fast=1.2009, settled_slow=1.2009, bias_ua=0.87295, vout_peak_v=1.2033..1.2247, settle_error_mv=0.868
+  - startup ss_cold_3v3: bias_fast=8.7295e-07, bias_slow=8.7295e-07, peak_fast=1.2212, peak_slow=1.2433, settled_fast=1.2009, settled_slow=1.2009, bias_ua=0.87295, vout_peak_v=1.2212..1.2433, settle_error_mv=0.87
 - `signoff sim crossings/crossings.toml loop --corner ss_cold_3v3 --samples 0`
-  - loop ss_cold_3v3: crossover=1.2079e+05..6.624e+06, phaseatcrossover=-142.03..-91.565, phase_margin_deg=73.157..88.435, crossover_khz=120.79..136.41, gate_margin_deg=37.974..75.117, capacitance=4.2598e-13..6.5421e-13, gate_cap_pf=0.42598..0.65421
+  - loop ss_cold_3v3: crossover=1.8074e+05..8.2819e+06, phaseatcrossover=-142.2..-90.672, phase_margin_deg=72.671..89.328, crossover_khz=180.74..204.47, gate_margin_deg=37.803..66.67, capacitance=3.4704e-13..5.4708e-13, gate_cap_pf=0.34704..0.54708
 - `signoff sim crossings/crossings.toml wakeup --corner ss_cold_3v3 --samples 0`
-  - wakeup ss_cold_3v3: final=1.1981, biasend=1.8898, railend=1.89, peak=1.1983, leavelow=9.0097e-06, settle_us=8.0098, rampstart=3.6671e-06, rampend=4.0705e-06, ramp_slope_v_per_us=0.74256, resistorvoltage=0.087788, capcurrent=-3.3481e-07, dropfb=0.15653, dropref=0.0057277, tail_over_cc_v_per_us=0.55202
+  - wakeup ss_cold_3v3: final=1.1992, biasend=1.9213, railend=1.9215, peak=1.204, leavelow=8.0907e-06, settle_us=7.0907, rampstart=5.0934e-06, rampend=5.2401e-06, ramp_slope_v_per_us=2.0438, resistorvoltage=0.087788, capcurrent=-3.3481e-07, dropfb=0.20853, dropref=0.013662, tail_over_cc_v_per_us=0.75593
 - `signoff sim crossings/crossings.toml loadstep --corner ss_cold_3v3 --samples 0`
-  - loadstep ss_cold_3v3: biasflag=3.3, rail=3.3, bias=8.7295e-07, settled=1.2009, lowest=1.1421, highest=1.267, pglowest=-0.0011255, vout_min_v=1.1421, vout_max_v=1.267, pg_min_v=-0.0011255, lowestfast=1.0931, highestfast=1.2895, pglowestfast=-0.0011324, vout_min_fast_v=1.0931, vout_max_fast_v=1.2895, pg_min_fast_v=-0.0011324
+  - loadstep ss_cold_3v3: biasflag=3.3, rail=3.3, bias=8.7295e-07, settled=1.2009, lowest=1.1736, highest=1.2265, pglowest=1.1737, vout_min_v=1.1736, vout_max_v=1.2265, pg_min_v=1.1737, lowestfast=1.1235, highestfast=1.2631, pglowestfast=1.1239, vout_min_fast_v=1.1235, vout_max_fast_v=1.2631, pg_min_fast_v=1.1239
 - `signoff sim crossings/crossings.toml pgtrip --corner ss_cold_3v3 --samples 0`
   - pgtrip ss_cold_3v3: ok=3.3, rise=3.445e-05, slowfall=0.00014936, fastfall=0.00027328, threshold=1.1707..1.1793, threshold_v=1.1707..1.1793, rise_threshold_v=1.1793, fall_threshold_v=1.1707, fall=1.1496, decay_fall_3ma_v=1.1496
 - `signoff sim crossings/crossings.toml rectifier --corner ff_hot_1v8 --samples 0`
-  - rectifier ff_hot_1v8: efficiency_pct=71.998, peak_diff_v=3.4475, pmos_vgs_max_v=2.7775, pmos_vgd_max_v=2.4787, pmos_vgw_max_v=2.4787, pmos_gate_start_max_v=2.7775
+  - rectifier ff_hot_1v8: efficiency_pct=73.358, peak_diff_v=3.4298, pmos_vgs_max_v=2.7665, pmos_vgd_max_v=2.467, pmos_vgw_max_v=2.467, pmos_gate_start_max_v=2.7665, device_stress_v=3.0101, substrate_low_v=-0.34861
 - `signoff sim crossings/crossings.toml startup --corner ff_hot_1v8 --samples 0`
-  - startup ff_hot_1v8: bias_fast=1.3011e-06, bias_slow=1.3011e-06, peak_fast=1.2357, peak_slow=1.2119, settled_fast=1.2007, settled_slow=1.2007, bias_ua=1.3011, vout_peak_v=1.2119..1.2357, settle_error_mv=0.696
+  - startup ff_hot_1v8: bias_fast=1.3011e-06, bias_slow=1.3011e-06, peak_fast=1.2394, peak_slow=1.2158, settled_fast=1.2016, settled_slow=1.2016, bias_ua=1.3011, vout_peak_v=1.2158..1.2393, settle_error_mv=1.646
 - `signoff sim crossings/crossings.toml loop --corner ff_hot_1v8 --samples 0`
-  - loop ff_hot_1v8: crossover=1.6209e+05..4.1233e+06, phaseatcrossover=-118.06..-93.347, phase_margin_deg=61.944..86.653, crossover_khz=162.09..193.98, gate_margin_deg=65.569..74.265, capacitance=4.4155e-13..7.1949e-13, gate_cap_pf=0.44155..0.71949
+  - loop ff_hot_1v8: crossover=2.3199e+05..4.8984e+06, phaseatcrossover=-121.91..-93.027, phase_margin_deg=61.556..86.974, crossover_khz=231.99..289.86, gate_margin_deg=58.094..65.463, capacitance=4.7404e-13..7.1692e-13, gate_cap_pf=0.47404..0.71692
 - `signoff sim crossings/crossings.toml wakeup --corner ff_hot_1v8 --samples 0`
-  - wakeup ff_hot_1v8: final=1.1983, biasend=1.8247, railend=1.8249, peak=1.1986, leavelow=4.2896e-06, settle_us=3.2896, rampstart=2.2129e-06, rampend=2.3692e-06, ramp_slope_v_per_us=1.9166, resistorvoltage=0.072948, capcurrent=-2.7416e-07, dropfb=0.23342, dropref=0.039553, tail_over_cc_v_per_us=1.3649
+  - wakeup ff_hot_1v8: final=1.1989, biasend=1.8449, railend=1.8451, peak=1.2125, leavehigh=5.9699e-06, leavelow=4.4375e-06, settle_us=4.9699, rampstart=3.0286e-06, rampend=3.1255e-06, ramp_slope_v_per_us=3.0916, resistorvoltage=0.072948, capcurrent=-2.7416e-07, dropfb=0.19592, dropref=0.019932, tail_over_cc_v_per_us=1.0793
 - `signoff sim crossings/crossings.toml loadstep --corner ff_hot_1v8 --samples 0`
-  - loadstep ff_hot_1v8: biasflag=1.8, rail=1.8, bias=1.3011e-06, settled=1.2007, lowest=1.1162, highest=1.2917, pglowest=-0.00036941, vout_min_v=1.1162, vout_max_v=1.2917, pg_min_v=-0.00036941, lowestfast=1.0512, highestfast=1.3325, pglowestfast=-0.00037252, vout_min_fast_v=1.0512, vout_max_fast_v=1.3325, pg_min_fast_v=-0.00037252
+  - loadstep ff_hot_1v8: biasflag=1.8, rail=1.8, bias=1.3011e-06, settled=1.2016, lowest=1.1613, highest=1.2422, pglowest=-0.00043228, vout_min_v=1.1613, vout_max_v=1.2422, pg_min_v=-0.00043228, lowestfast=1.0897, highestfast=1.2971, pglowestfast=-0.00041327, vout_min_fast_v=1.0897, vout_max_fast_v=1.2971, pg_min_fast_v=-0.00041327
 - `signoff sim crossings/crossings.toml pgtrip --corner ff_hot_1v8 --samples 0`
   - pgtrip ff_hot_1v8: ok=1.8, rise=3.1787e-05, slowfall=9.7624e-05, fastfall=0.00017297, threshold=1.1723..1.1765, threshold_v=1.1723..1.1765, rise_threshold_v=1.1765, fall_threshold_v=1.1723, fall=1.1589, decay_fall_3ma_v=1.1589
 - `signoff sim crossings/crossings.toml rectifier --corner ss_bcs_hot_1v8 --samples 0`
-  - rectifier ss_bcs_hot_1v8: efficiency_pct=83.065, peak_diff_v=3.4762, pmos_vgs_max_v=2.8317, pmos_vgd_max_v=2.6378, pmos_vgw_max_v=2.6378, pmos_gate_start_max_v=2.8317
+  - rectifier ss_bcs_hot_1v8: efficiency_pct=83.431, peak_diff_v=3.4564, pmos_vgs_max_v=2.8221, pmos_vgd_max_v=2.5785, pmos_vgw_max_v=2.5785, pmos_gate_start_max_v=2.8221, device_stress_v=3.0051, substrate_low_v=-0.35743
 - `signoff sim crossings/crossings.toml startup --corner ss_bcs_hot_1v8 --samples 0`
-  - startup ss_bcs_hot_1v8: bias_fast=1.3016e-06, bias_slow=1.3016e-06, peak_fast=1.244, peak_slow=1.2101, settled_fast=1.1988, settled_slow=1.1988, bias_ua=1.3016, vout_peak_v=1.2101..1.244, settle_error_mv=1.154
+  - startup ss_bcs_hot_1v8: bias_fast=1.3016e-06, bias_slow=1.3016e-06, peak_fast=1.2354, peak_slow=1.263, settled_fast=1.1994, settled_slow=1.1994, bias_ua=1.3016, vout_peak_v=1.2354..1.263, settle_error_mv=0.581
 - `signoff sim crossings/crossings.toml loop --corner ss_bcs_hot_1v8 --samples 0`
-  - loop ss_bcs_hot_1v8: crossover=1.5955e+05..3.9822e+06, phaseatcrossover=-117.54..-93.305, phase_margin_deg=62.456..86.695, crossover_khz=159.55..189.9, gate_margin_deg=65.111..74.36, capacitance=4.2457e-13..6.7967e-13, gate_cap_pf=0.42457..0.67967
+  - loop ss_bcs_hot_1v8: crossover=2.3331e+05..4.7251e+06, phaseatcrossover=-124.62..-93.228, phase_margin_deg=60.999..86.772, crossover_khz=233.31..283.25, gate_margin_deg=55.384..65.92, capacitance=4.5472e-13..6.7935e-13, gate_cap_pf=0.45472..0.67935
 - `signoff sim crossings/crossings.toml wakeup --corner ss_bcs_hot_1v8 --samples 0`
-  - wakeup ss_bcs_hot_1v8: final=1.1963, biasend=1.838, railend=1.8382, peak=1.1968, leavelow=5.5131e-06, settle_us=4.5131, rampstart=2.4526e-06, rampend=2.5928e-06, ramp_slope_v_per_us=2.133, resistorvoltage=0.072948, capcurrent=-2.7416e-07, dropfb=0.21069, dropref=0.023269, tail_over_cc_v_per_us=1.1698
+  - wakeup ss_bcs_hot_1v8: final=1.1969, biasend=1.8587, railend=1.8589, peak=1.2082, leavelow=5.0016e-06, settle_us=4.0016, rampstart=3.3869e-06, rampend=3.4786e-06, ramp_slope_v_per_us=3.2656, resistorvoltage=0.072948, capcurrent=-2.7416e-07, dropfb=0.22128, dropref=0.032944, tail_over_cc_v_per_us=1.2712
 - `signoff sim crossings/crossings.toml loadstep --corner ss_bcs_hot_1v8 --samples 0`
-  - loadstep ss_bcs_hot_1v8: biasflag=1.8, rail=1.8, bias=1.3016e-06, settled=1.1988, lowest=1.1097, highest=1.2949, pglowest=-0.0008018, vout_min_v=1.1097, vout_max_v=1.2949, pg_min_v=-0.0008018, lowestfast=1.0432, highestfast=1.337, pglowestfast=-0.00080969, vout_min_fast_v=1.0432, vout_max_fast_v=1.337, pg_min_fast_v=-0.00080969
+  - loadstep ss_bcs_hot_1v8: biasflag=1.8, rail=1.8, bias=1.3016e-06, settled=1.1994, lowest=1.1592, highest=1.2431, pglowest=-0.00090527, vout_min_v=1.1592, vout_max_v=1.2431, pg_min_v=-0.00090527, lowestfast=1.0834, highestfast=1.3011, pglowestfast=-0.00089625, vout_min_fast_v=1.0834, vout_max_fast_v=1.3011, pg_min_fast_v=-0.00089625
 - `signoff sim crossings/crossings.toml pgtrip --corner ss_bcs_hot_1v8 --samples 0`
   - pgtrip ss_bcs_hot_1v8: ok=1.8, rise=3.1496e-05, slowfall=9.7848e-05, fastfall=0.00017302, threshold=1.1721..1.1762, threshold_v=1.1721..1.1762, rise_threshold_v=1.1762, fall_threshold_v=1.1721, fall=1.1573, decay_fall_3ma_v=1.1573
 - `signoff sim crossings/crossings.toml rectifier --corner ff_wcs_cold_3v3 --samples 0`
-  - rectifier ff_wcs_cold_3v3: efficiency_pct=84.776, peak_diff_v=3.4019, pmos_vgs_max_v=2.7888, pmos_vgd_max_v=2.6792, pmos_vgw_max_v=2.6792, pmos_gate_start_max_v=2.7888
+  - rectifier ff_wcs_cold_3v3: efficiency_pct=85.633, peak_diff_v=3.3832, pmos_vgs_max_v=2.7786, pmos_vgd_max_v=2.6045, pmos_vgw_max_v=2.6045, pmos_gate_start_max_v=2.7786, device_stress_v=2.9922, substrate_low_v=-0.30886
 - `signoff sim crossings/crossings.toml startup --corner ff_wcs_cold_3v3 --samples 0`
-  - startup ff_wcs_cold_3v3: bias_fast=8.7597e-07, bias_slow=8.7597e-07, peak_fast=1.2024, peak_slow=1.2295, settled_fast=1.2023, settled_slow=1.2023, bias_ua=0.87597, vout_peak_v=1.2024..1.2295, settle_error_mv=2.348
+  - startup ff_wcs_cold_3v3: bias_fast=8.7597e-07, bias_slow=8.7597e-07, peak_fast=1.2222, peak_slow=1.2181, settled_fast=1.2024, settled_slow=1.2024, bias_ua=0.87597, vout_peak_v=1.2181..1.2222, settle_error_mv=2.35
 - `signoff sim crossings/crossings.toml loop --corner ff_wcs_cold_3v3 --samples 0`
-  - loop ff_wcs_cold_3v3: crossover=1.2399e+05..6.6633e+06, phaseatcrossover=-141.73..-91.633, phase_margin_deg=72.718..88.367, crossover_khz=123.99..139.33, gate_margin_deg=38.268..74.995, capacitance=4.4257e-13..6.9434e-13, gate_cap_pf=0.44257..0.69434
+  - loop ff_wcs_cold_3v3: crossover=1.8504e+05..8.3376e+06, phaseatcrossover=-141.85..-90.651, phase_margin_deg=71.546..89.349, crossover_khz=185.04..208.66, gate_margin_deg=38.153..68.184, capacitance=3.2088e-13..5.7208e-13, gate_cap_pf=0.32088..0.57208
 - `signoff sim crossings/crossings.toml wakeup --corner ff_wcs_cold_3v3 --samples 0`
-  - wakeup ff_wcs_cold_3v3: final=1.1997, biasend=1.8766, railend=1.8767, peak=1.1998, leavelow=8.5133e-06, settle_us=7.5133, rampstart=3.2821e-06, rampend=3.6353e-06, ramp_slope_v_per_us=0.84905, resistorvoltage=0.087788, capcurrent=-3.3481e-07, dropfb=0.17455, dropref=0.0091653, tail_over_cc_v_per_us=0.62503
+  - wakeup ff_wcs_cold_3v3: final=1.2007, biasend=1.8998, railend=1.8999, peak=1.2057, leavelow=7.3116e-06, settle_us=6.3116, rampstart=4.4382e-06, rampend=4.6071e-06, ramp_slope_v_per_us=1.7765, resistorvoltage=0.087788, capcurrent=-3.3481e-07, dropfb=0.21636, dropref=0.013567, tail_over_cc_v_per_us=0.78224
 - `signoff sim crossings/crossings.toml loadstep --corner ff_wcs_cold_3v3 --samples 0`
-  - loadstep ff_wcs_cold_3v3: biasflag=3.3, rail=3.3, bias=8.7597e-07, settled=1.2023, lowest=1.1442, highest=1.2681, pglowest=-0.00018991, vout_min_v=1.1442, vout_max_v=1.2681, pg_min_v=-0.00018991, lowestfast=1.0947, highestfast=1.2907, pglowestfast=-0.0001898, vout_min_fast_v=1.0947, vout_max_fast_v=1.2907, pg_min_fast_v=-0.0001898
+  - loadstep ff_wcs_cold_3v3: biasflag=3.3, rail=3.3, bias=8.7597e-07, settled=1.2023, lowest=1.1746, highest=1.2262, pglowest=1.1747, vout_min_v=1.1746, vout_max_v=1.2262, pg_min_v=1.1746, lowestfast=1.1246, highestfast=1.2638, pglowestfast=1.1248, vout_min_fast_v=1.1246, vout_max_fast_v=1.2638, pg_min_fast_v=1.1248
 - `signoff sim crossings/crossings.toml pgtrip --corner ff_wcs_cold_3v3 --samples 0`
   - pgtrip ff_wcs_cold_3v3: ok=3.3, rise=3.5401e-05, slowfall=0.0001486, fastfall=0.00027311, threshold=1.1714..1.1802, threshold_v=1.1714..1.1802, rise_threshold_v=1.1802, fall_threshold_v=1.1714, fall=1.1546, decay_fall_3ma_v=1.1546

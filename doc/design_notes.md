@@ -203,6 +203,8 @@ The load_step_low and load_step_high rows are met at every corner on both views.
 
 With 100 ns edges, which gate nothing, VOUT still reaches 1.10 and 1.29 V and PG falls at every corner, because 60 mV allows only 60 ns.
 
+The review of the change (doc/design_review.rst, Review of the pass-current assist) found that NCAS collapses by about 1.2 V when EN falls and that XCCOPY then dragged COPY to -0.6 V, 3.9 V across the copy device. XMCOPYOFF now holds COPY at VSS while EN is low, and the reviewer's shutdown deck on the mended netlist gives -6 mV at ff_hot. The switch is off while EN is high, and the loadstep bench at tt on the schematic gives the same figures with it (1.1634 and 1.2402 V).
+
 ### Step detector with capacitive kicks (withdrawn)
 
 The error amplifier carried a step detector and two kick capacitors on GATE. The detector was an nMOS pair (1 uA tail) that compared VOUT with HOLD, a copy of VOUT through 2 Mohm of rhigh on 2 pF (about 4 us). Its two loads differed on purpose, so DIP tripped when VOUT fell 14 mV below HOLD and RISE tripped when VOUT rose 22 mV above it. A dip pulled node DOWNKICK down at 1.5 uA, and DOWNKICK drove GATE through 0.3 pF, so GATE was pulled down at about 1 uA for as long as the dip lasted. A rise did the same upward through a second 0.3 pF. The kick nodes returned to rest through about 10 nA. A comparator of FB against VREF (about 6 mV at FB) blocked the down kick while the output was above its target, and every detector and kick node was parked while EN was low. The additions drew about 3 uA.
@@ -326,6 +328,17 @@ PG falls during the load step in every version. At ff_hot the loadstep bench pri
 | 3 | Best margin, not taken. It keeps the loop and wake-up rows, draws 54.8 of the 60 uA at tt and moves the load-step extremes by less than 3 mV, but the startup overshoot at ff_hot rises from 1.233 to 1.315 V against the 1.32 V limit, and the settling error from 0.7 to 9.6 mV against 12 mV. The cause of that rise has not been analysed. |
 
 The spice files keep the first cut, and the case stays in signoff/pending. Attempt 3 is the change to carry forward once its startup overshoot is understood. In layout/regulator_core.py it changes the XMSINK pattern in amplifier_nmos() from "ABBA" to "ABBAABBA" (four 20 um two-finger units a device), and the RSINKF and RSINKR chains in amplifier_resistors() from four 55 um segments to two. Attempt 2 needs three units a device and segments of 36.75 um. Either change must then be checked on the extracted core at both crossings and at every sign-off corner, with the trim, pg and startup benches included.
+
+With the new amplifier (Load-step response, attempt 8b) the crossings run on commit dd5b58d (`make crossings`, extracted core) gives 37.80 deg at ss_cold_3v3 and 38.15 deg at ff_wcs_cold_3v3, both at 3 mA, and its review found the same on the schematic (fault A3): the 4 pF Cc moves the local crossover to about 7 MHz, onto the CC-node pole, which the larger folding current raised but not by enough at 0 C. Three sizings of the new amplifier were tried with `signoff sim crossings/crossings.toml loop --corner ss_cold_3v3,ff_wcs_cold_3v3 --schematic` and with the loadstep bench at the sign-off corners (`signoff sim`, schematic):
+
+| Attempt | Change | GATE margin at ss_cold_3v3 and ff_wcs_cold_3v3 (deg) | Load steps (schematic) |
+|---|---|---|---|
+| 8b as kept | Cc 4 pF | 38.2 and 39.0 (review's own runs) | PG held at tt and ss_cold, 1.1541 V and PG falling at ff_hot |
+| 9 | Cc 3.6 pF | 43.5 and 44.1 | PG falls at tt (1.1591 V) and ff_hot (1.1487 V) |
+| 10 | 0.5 pF from NCAS to VSS, which stiffens the cascode gates | 46.9 and 47.4 | PG falls at tt, ss_cold and ff_hot (1.1602, 1.1633 and 1.1511 V), because the bypass takes a third of the assist's coupling |
+| 11 | Cc 3 pF | 50.1 and 50.7 | load_step_low misses at ff_hot (1.1390 V), PG falls at tt |
+
+Each sizing that reaches 45 deg at the crossings gives up the load-step figures that the kept design meets at the sign-off corners, so none is drawn, and the case stays in signoff/pending with attempts 9, 10 and 11 named, after the three sizings of the first cut above. Raising the cascode current further would keep both, but the fast path's share of the quiescent row is already 12.0 uA of the 12 uA allowed.
 
 ### Power-good rise at fast devices, 0 C and 3.3 V
 
