@@ -290,13 +290,17 @@ estimate from the spread of the CI run's trim samples (doc/curves/trim_yield.csv
 
 ![Drawn regulator core](regulator_core_layout.png)
 
-The regulator core is drawn by layout/regulator_core.py (`make layout`) in 279.3 um by 209.0 um
-(58,389 um2). The input pair is common-centroid with dummies, the folding sinks and mirror loads are
+The regulator core is drawn by layout/regulator_core.py (`make layout`) in 292.0 um by 214.6 um
+(62,663 um2). The input pair is common-centroid with dummies, the folding sinks and mirror loads are
 interdigitated, the 77 ladder units sit in one row with two dummies at each end, and the pass device is one
-array of 24 fingers on 4 um Metal3 buses for VRECT and VOUT, which carry 8 mA by the Metal3 current-density
-rule of the SG13G2 Process Specification (Section 2.15). Every port is labelled on Metal3 in the top cell. The
-core passes KLayout DRC with no error and matches its schematic in netgen LVS, and its extracted netlist
-carries capacitance only. Antenna and density rules are not run. `make layout-plot` draws the plot above.
+array of 24 fingers between short 4 um Metal3 buses for VRECT and VOUT, which carry 8 mA by the Metal3
+current-density rule of the SG13G2 Process Specification (Section 2.15). The VOUT and VRECT pins are each
+drawn once, at the middle of the pass device. The ladder and Cc sense VOUT on a trunk of their own that joins
+the VOUT bus only under the pin, so connect your load at the VOUT pin: the drop between the pin and the sense
+point is 0.07 mV at 3 mA (0.09 mV at 85 C), worked from the drawn geometry (doc/design_notes.md, Wiring drops
+at 3 mA). The core passes KLayout DRC with no error and matches its schematic in LVS, and its extracted
+netlist carries capacitance only. Antenna and density rules are not run. `make layout-plot` draws the plot
+above.
 
 ## Crossings
 
