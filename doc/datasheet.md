@@ -224,17 +224,17 @@ own noise.
 | Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.147 V | 3.244 V | 3.114 V | 3.3 V max | CI, bridgestress |
 
 Efficiency over rail and load, rail held by the reader's power control, steady state (curves run of commit
-5eb3eb5, `signoff sim curves/transient.toml rectifier`, schematic rectifier):
+dd5b58d, `make curves-transient`, schematic rectifier):
 
 | Rail | tt, 0.3 mA | tt, 1 mA | tt, 3 mA | ss_cold, 1 mA | ff_hot, 1 mA |
 |---|---|---|---|---|---|
-| 1.8 V | 83.8% | 80.5% | 75.4% | 78.6% | 80.1% |
-| 2.4 V | 86.2% | 84.7% | 80.8% | 85.0% | 81.5% |
-| 3.0 V | 81.3% | 85.1% | 83.2% | 86.7% | 72.0% |
-| 3.3 V | 71.7% | 82.6% | 83.3% | 86.7% | 63.0% |
+| 1.8 V | 84.2% | 81.4% | 76.0% | 81.4% | 80.5% |
+| 2.4 V | 85.2% | 84.9% | 81.1% | 85.3% | 82.0% |
+| 3.0 V | 81.4% | 85.6% | 83.8% | 86.8% | 73.4% |
+| 3.3 V | 73.1% | 83.6% | 84.0% | 87.0% | 64.5% |
 
 The specification sets the efficiency at 3.0 V and 1 mA. At higher rails and light loads the efficiency
-falls, most at ff_hot (63.0% at 3.3 V and 1 mA). The losses were not broken down by device. Your power
+falls, most at ff_hot (64.5% at 3.3 V and 1 mA). The losses were not broken down by device. Your power
 control should keep the rail near the lowest target that your bursts allow.
 
 ![Rectifier efficiency](efficiency.png)
