@@ -5,9 +5,10 @@ jelvreg is an analog hard macro on IHP SG13G2 that powers a duty-cycled implanta
 that is left free between 1.8 and 3.3 V, so surplus link power is stored on the 100 nF off-chip capacitor
 rather than burnt in a clamp. A trimmed low-dropout regulator makes the 1.20 V core rail (VOUT) from it and
 asserts power-good (PG). Every device sits on VRECT, so the macro uses sg13_hv transistors, rppd and rhigh
-resistors and cap_cmim capacitors only. The regulator core is drawn by a script, passes KLayout DRC and
-netgen LVS, and every testbench simulates its extracted netlist. The rectifier, bias and power-good stay
-schematics.
+resistors and cap_cmim capacitors only. Beside the error amplifier's slow, accurate loop, a copy of the pass
+device's current coupled into the amplifier's cascode bias speeds up the pass gate on load steps without
+drawing current at no load. The regulator core is drawn by a script, passes KLayout DRC and LVS, and every
+testbench simulates its extracted netlist. The rectifier, bias and power-good stay schematics.
 
 ```
  AC1 ──┬────────────┐                        VRECT (100 nF off chip)
