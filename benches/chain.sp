@@ -52,6 +52,10 @@ rload VOUT 0 1.2k
 cload VOUT 0 1n
 
 .ic v(store)={rail_target} v(VRECT)={rail_target} v(integral)={emf_start}
+* Start Newton near regulation at 1 mA, because from VOUT and GATE at zero the
+* operating point at ss_cold fails gmin and source stepping and its transient
+* fallback leaves the rail at 4 V with the carrier stopped.
+.nodeset v(VOUT)=1.2 v(xdut.GATE)={rail_target-0.9}
 
 .control
 save v(VOUT) v(VRECT) v(PG) v(amplitude) v(AC1) v(AC2)

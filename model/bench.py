@@ -102,7 +102,9 @@ def noise_deck(header, netlist, rail, temp):
         "rbiasok BIASOK 0 100meg",
         "cload VOUT 0 1n",
         f"iload VOUT 0 {NOISE_LOAD}",
-        ".nodeset v(VOUT)=1.2 v(FB)=0.6 v(FBAMP)=0.6",
+        # Start Newton with GATE near its level at 1 mA, because from the ladder-only
+        # guess the operating point at ss_cold settled at VOUT 1.024 V.
+        f".nodeset v(VOUT)=1.2 v(FB)=0.6 v(FBAMP)=0.6 v(GATE)={rail - 0.95:.3f} v(GATEPASS)={rail - 0.95:.3f}",
         "",
         ".control",
         f"option temp={temp}",
