@@ -1,9 +1,9 @@
 jelvreg power-good thresholds on a slow ramp and a rail decay
 .include spice/jelvreg.spice
 
-* The five cases each hold an extracted regulator core, whose coupled matrix KLU
-* factors many times faster than the default solver.
-.option klu
+* Keep the default solver. With the redrawn core's five extracted copies, KLU
+* took steps near 60 ns through the slow ramps and ran past 20 minutes of CPU
+* at every corner, while the default solver takes the 0.5 us maximum step.
 
 * slow ramp case: the regulator follows its own reference, power_good sees a fixed one
 .subckt ramp_case RAIL REF_RAMP VOUT PG BIASOK bit4=0 bit3=0 bit2=0 bit1=0 bit0=0

@@ -441,6 +441,14 @@ The startup, wakeup, quiescent and offstate testbenches select KLU too. Each sta
 
 The clean-clone CI run of commit 93defab took 38 min 18 s, with the model and steps benches added. The chain started only after 16.8 min, because signoff queues the runs in the order of the locked rows and the 120 trim samples come first, and it then ran 790 to 912 s of CPU time. The steps bench swept the ladder with DC operating points, which took 379 s at ff_hot and again in the ladder fault's run at the end. Three changes followed. The ladder is now stepped through its codes in a transient from uic with KLU (28 s at ff_hot, table differences within 3 uV of the DC sweep at tt once the start has had 30 us to settle). The plateau transients of the trim and model benches select KLU, which gave the same figures to 1 uV on a sample at tt and cut its sweep from 40 to 33 s of CPU time. The chain runs with a relative tolerance of 1e-3 instead of 1e-4, which gave 368 to 379 s of CPU time and the same figures within 0.003 mV (vout_error_mv 1.026, 0.907 and 0.554 at tt, ss_cold and ff_hot against 1.025, 0.91 and 0.554, ripple_mvpp 0.005, 0.013 and 0.006 against 0.005, 0.013 and 0.007, from `signoff sim` runs of a copy of the deck). A larger maximum step did not shorten the chain or the trim sweep, because the error control and not the maximum step sets most of their steps. The clean-clone CI runs of commits 1125776 and 82587f0 then took 25 min 56 s and 28 min 47 s, with the chain starting after 13.4 and 15.8 min.
 
+### Solvers and operating points on the redrawn core
+
+The first clean-clone CI run of the redrawn core (of commit 54145f1, stopped before its end) found three testbenches that the new extracted netlist broke, although every figure that they judge had been met on the schematic.
+
+- The plateau transients of the trim and model benches stopped in their first 2 ns under KLU, with the time step collapsing on VRECT. The same decks ran on the default solver, and without the wiring capacitances under KLU. A deck that stalls this way within its first 10 ns now runs again on the default solver (model/plateaus.py), which costs about 30% more CPU time on that deck.
+- The pg bench, whose five cases each hold an extracted core, took steps near 60 ns through its slow ramps under KLU and had not finished after 20 minutes of CPU at any corner, with reltol of 1e-3 as well. On the default solver it takes the 0.5 us maximum step after the first 20 us, so it runs without KLU now.
+- The operating points of the chain (all corners) and of the model bench's noise run failed or went astray at ss_cold: the chain's fell back to a transient operating point that left the rail at 4.07 V with the carrier stopped, and the noise run converged at VOUT 1.024 V. Both decks now start Newton with GATE near its level at 1 mA (0.9 V and 0.95 V below the rail), from which both converge at every corner.
+
 ### Time step at the power-good falling edge
 
 At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail node at the instant PG fell, where the hysteresis switch makes the comparator regenerative, so the row had no falling edge. A 10 ohm resistor across the 0.5 nH ESL of the storage model cured it. It damps the ESL only above about 3 GHz and leaves the model unchanged at the carrier and below. A maximum step of 0.5 us instead of 2 us also cured it, at about twice the CPU time, and both gave the same falling edge (1.1644 V).
