@@ -71,7 +71,9 @@ cpg PG 0 20f
 * The rail that the three ramp cases share carries the storage capacitor's
 * 100 nF, because ngspice otherwise stalls on it at a PG edge.
 vrail rail_source 0 {vdd}
-rrail rail_source rail 1
+* The source's 10 ohm damp the shared rail, because with 1 ohm the ramps at
+* ss_cold stopped with a collapsed time step on it at a PG edge.
+rrail rail_source rail 10
 crail rail 0 100n
 
 * core reference ramps 0.55 V, 0.625 V, 0.55 V, so VOUT crosses the threshold twice at every code
