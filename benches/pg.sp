@@ -71,9 +71,7 @@ cpg PG 0 20f
 * The rail that the three ramp cases share carries the storage capacitor's
 * 100 nF, because ngspice otherwise stalls on it at a PG edge.
 vrail rail_source 0 {vdd}
-* The source's 10 ohm damp the shared rail, because with 1 ohm the ramps at
-* ss_cold stopped with a collapsed time step on it at a PG edge.
-rrail rail_source rail 10
+rrail rail_source rail 1
 crail rail 0 100n
 
 * core reference ramps 0.55 V, 0.625 V, 0.55 V, so VOUT crosses the threshold twice at every code
@@ -99,8 +97,10 @@ let supply = @vsupply_probe[dc]
 * first value, with the storage capacitors of the decay cases charged to the
 * supply, because the operating point needs ngspice's transient fallback at
 * ss_cold. The cases start up within 20 us, before any edge is taken.
+* The ramps take at most 0.25 us steps, because with 0.5 us the time step
+* collapsed on the shared rail at a PG edge at ss_cold on the redrawn core.
 echo "pg: slow ramps at codes -16, 0, +15"
-tran 0.1u 440u 0 0.5u uic
+tran 0.1u 440u 0 0.25u uic
 
 * check the bias in each ramp case, then take every edge
 foreach case lowest nominal highest
