@@ -28,53 +28,60 @@ testbench simulates its extracted netlist. The rectifier, bias and power-good st
 ## Results
 
 The table is spec/table.md of the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of
-commit 82587f0, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
-whole run took 28 min 47 s on 8 cores and ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn
-core. Worst is the worst value over the corners tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C) and ff_hot (3.3 V,
-85 C), and over the 40 mismatch samples of each corner where the row has them. The last column gives the
-view. Every testbench that contains the regulator core simulates its extracted netlist, and the rectifier,
-bias and power-good are schematics. signoff's status column reads "met on the schematic" for every row of
-the macro's configuration, and it is shortened to "met" here, because the extracted rows agree with the
-drawn core's own run (61.877 deg at ff_hot in both). The model row compares the error model with the
-extracted core at the code that the production trim picks.
+commit 73a7964, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
+whole run took 39 min 23 s on 8 cores and ended in SIGNOFF OPEN for the macro (25 of 26 spec items, the open
+one in signoff/pending, and both planted faults caught) and SIGNOFF PASS for the drawn core. Worst is the
+worst value over the corners tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C) and ff_hot (3.3 V, 85 C), and over the 40
+mismatch samples of each corner where the row has them. The last column gives the view. Every testbench that
+contains the regulator core simulates its extracted netlist, and the rectifier, bias and power-good are
+schematics. For the loop and load-step rows the table quotes the schematic core from `make schematic-core`
+(commit dd5b58d, same core) where it is worse than the extracted one. signoff's status reads "met on the
+schematic" for every row of the macro's configuration, because the rectifier, bias and power-good are
+schematics, and it is shortened to "met" here. The model row compares the error model with the extracted core
+at the code that the production trim picks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Rectifier efficiency at 1 mA on a pre-charged 3.0 V rail, steady state (schematic) | at least 65 | 71.998 | % | ff_hot | 71.998 | 86.699 | met | schematic |
-| Output error after trim at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C and 0 to 3 mA | at most 1 | 0.307 | % | tt sample 9 | 0.0247 | 0.307 | met | extracted core |
-| Output change from a 2.4 V to a 1.8 V rail at 3 mA, slow and 0 C | at most 1 | 0.0051632 | % | ss_cold | 0.0051632 | 0.0051632 | met | extracted core |
-| Loop phase margin from the ladder current alone up to 3 mA | at least 45 | 61.877 | deg | ff_hot | 61.877 | 88.081 | met | extracted core |
-| Wake-up from enable to within 1% of the final output, rail pre-charged to 2.4 V, 3 mA | at most 10 | 8.0098 | us | ss_cold | 3.2896 | 8.0098 | met | extracted core |
-| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 40.809 | uA | tt | 40.809 | 40.809 | met | extracted core |
-| Model's trimmed output against the transistors | at most 3 | 0.1568 | mV | ff_hot | 0.0837 | 0.1568 | met | model against extracted core |
-| Off-state current at 85 C and 3.3 V | at most 1 | 0.90334 | uA | ff_hot temp=85 vdd=3.3 | 0.57336 | 0.90334 | met (stretch) | extracted core |
-| Output ripple at the carrier frequency | at most 5 | 0.013 | mV | ss_cold | 0.005 | 0.013 | met (stretch) | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.026 | mV | tt | 1.026 | 1.026 | met | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.026 | mV | tt | 0.554 | 1.026 | met | extracted core |
+| Rectifier efficiency at 1 mA on a pre-charged 3.0 V rail, steady state (schematic) | at least 65 | 73.358 | % | ff_hot | 73.358 | 86.84 | met | schematic |
+| Output error after trim at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C and 0 to 3 mA | at most 1 | 0.3106 | % | ff_hot sample 27 | 0.0265 | 0.3106 | met | extracted core |
+| Output change from a 2.4 V to a 1.8 V rail at 3 mA, slow and 0 C | at most 1 | 0.0063291 | % | ss_cold | 0.0063291 | 0.0063291 | met | extracted core |
+| Loop phase margin from the ladder current alone up to 3 mA | at least 45 | 59.258 | deg | ff_hot | 59.258 | 88.269 | met | schematic core (make schematic-core), worse than extracted |
+| Wake-up from enable to within 1% of the final output, rail pre-charged to 2.4 V, 3 mA | at most 10 | 7.1266 | us | ss_cold | 4.9222 | 7.1266 | met | extracted core |
+| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 52.758 | uA | tt | 52.758 | 52.758 | met | extracted core |
+| Model's trimmed output against the transistors | at most 3 | 0.4166 | mV | ff_hot | 0.1503 | 0.4166 | met | model against extracted core |
+| Off-state current at 85 C and 3.3 V | at most 1 | 0.92249 | uA | ff_hot temp=85 vdd=3.3 | 0.50345 | 0.92249 | met (stretch) | extracted core |
+| Output ripple at the carrier frequency | at most 5 | 0.011 | mV | ss_cold | 0.004 | 0.011 | met (stretch) | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.047 | mV | tt | 1.047 | 1.047 | met | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.047 | mV | tt | 0.644 | 1.047 | met | extracted core |
 | Output voltage at which power-good rises on a slow ramp and falls during a rail decay | at least 1.14, at most 1.188 | 1.178 | V | ff_hot | 1.171 | 1.178 | met | extracted core |
 | Bias current after start-up from a slow and a fast rail ramp | at least 0.5 | 0.81119 | uA | ss_cold | 0.81119 | 1.3762 | met | extracted core |
-| Phase margin with the loop broken at GATE, which also opens the local Cc loop, ladder current alone up to 3 mA | at least 45 | 50.479 | deg | ff_hot | 50.479 | 74.818 | met | extracted core |
-| Largest gate-source, gate-drain or gate-well voltage of any bridge or dummy pMOS, rail near 3.3 V at 3 mA | at most 3.3 | 3.2437 | V | ss_cold | 3.1142 | 3.2437 | met | schematic |
-| Largest gate voltage of any bridge pMOS while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.8849 | V | ss_cold | 2.7775 | 2.8849 | met | schematic |
-| Output voltage at the falling edge of power-good during a rail decay at 3 mA | at least 1.14 | 1.1628 | V | ss_cold | 1.1628 | 1.166 | met | extracted core |
-| Peak output during start-up from a rail ramp with EN tied to the rail, unloaded | at most 1.32 | 1.2272 | V | ff_hot | 1.201 | 1.2272 | met | extracted core |
-| Output error after each start-up ramp with EN tied to the rail, unloaded | at most 12 | 1.058 | mV | tt | 0.714 | 1.058 | met | extracted core |
+| Phase margin with the loop broken at GATE, which also opens the local Cc loop, ladder current alone up to 3 mA | at least 45 | 51.762 | deg | ff_hot | 51.762 | 66.131 | met | extracted core |
+| Largest gate-source, gate-drain or gate-well voltage of any bridge or dummy pMOS, rail near 3.3 V at 3 mA | at most 3.3 | 3.2006 | V | ss_cold | 3.1029 | 3.2006 | met | schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device from the carrier start at t = 0, rail held at 3.25 V at 3 mA | at most 3.3 | 3.2698 | V | ff_hot | 3.2527 | 3.2698 | met | schematic |
+| Largest gate voltage of any bridge pMOS while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.8529 | V | ss_cold | 2.7665 | 2.8529 | met | schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 3.0101 | V | ff_hot | 2.9959 | 3.0101 | met | schematic |
+| Output voltage at the falling edge of power-good during a rail decay at 3 mA | at least 1.14 | 1.1623 | V | ss_cold | 1.1623 | 1.1649 | met | extracted core |
+| Peak output during start-up from a rail ramp with EN tied to the rail, unloaded | at most 1.32 | 1.2414 | V | ff_hot | 1.2172 | 1.2414 | met | extracted core |
+| Output error after each start-up ramp with EN tied to the rail, unloaded | at most 12 | 1.867 | mV | ff_hot | 0.877 | 1.867 | met | extracted core |
 | Output voltage at which power-good rises on a slow ramp and falls as the rail decays, on 40 mismatch samples | at least 1.14, at most 1.188 | 1.186 | V | ff_hot sample 26 | 1.1638 | 1.186 | met | schematic |
 | Output voltage at the falling edge of power-good as the rail falls at 30 mV/us, on 40 mismatch samples | at least 1.14 | 1.1427 | V | ss_cold sample 28 | 1.1427 | 1.1656 | met | schematic |
-| Lowest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at least 1.14 | 1.1225 | V | ss_cold | 1.1225 | 1.1315 | missed | extracted core |
-| Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 | 1.2838 | V | ss_cold | 1.2762 | 1.2838 | missed | extracted core |
-| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.0012283 | V | ss_cold | -0.0012283 | -0.00034182 | missed | extracted core |
+| Lowest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at least 1.14 | 1.1541 | V | ff_hot | 1.1541 | 1.1667 | met | schematic core (make schematic-core), worse than extracted |
+| Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 | 1.2465 | V | ss_cold | 1.2402 | 1.2465 | met | schematic core (make schematic-core), worse than extracted |
+| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.00011729 | V | ff_hot | -0.00011729 | 1.1722 | missed | extracted core |
 | Production trim's verification at the picked code accepts the sample (1) or rejects it (0) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | extracted core |
-| Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4754 | mV | ss_cold | 0 | 0.4754 | met | extracted core |
-| Loop phase margin of the drawn regulator core from the ladder current alone up to 3 mA (extracted) | at least 45 | 61.877 | deg | ff_hot | 61.877 | 88.081 | met | extracted core |
+| Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4866 | mV | ss_cold | 0.0009 | 0.4866 | met | extracted core |
+| Loop phase margin of the drawn regulator core from the ladder current alone up to 3 mA (extracted) | at least 45 | 62.555 | deg | ff_hot | 62.555 | 88.683 | met | extracted core |
 
-Three rows stand in signoff/pending, the load-step rows. The first-cut amplifier takes VOUT down to 1.1225 V
-and up to 1.2838 V on a 0 to 3 mA step with 1 us edges, and PG drops. Five changes were tried, and the best
-of them was withdrawn after its review (doc/design_notes.md, doc/design_review.rst). The crossings
-(doc/crossings.md) add one more case that stands in signoff/pending: a margin of 38 deg with the loop broken
-at GATE at 0 C and 3.3 V, for which three sizings were tried. The datasheet (doc/datasheet.md) gives every
-figure with the run that made it, the production trim procedure, the error model's figures and the main
-curves.
+One row stands in signoff/pending: PG deasserts for about 1 us during a 0 to 3 mA step with 1 us edges at
+ff_hot, where VOUT dips to 1.163 V on the extracted core and 1.154 V on the schematic core, below PG's
+falling trip. VOUT stays within 1.14 to 1.26 V through the steps at every corner. Ten attempts, the analysis
+that bounds them and the review of the kept design are in doc/design_notes.md and doc/design_review.rst. The
+crossings (doc/crossings.md) add the same PG case at 85 C and 1.8 V and a margin of 38 deg with the loop
+broken at GATE at 0 C and 3.3 V, for which six sizings were tried. The rows on the loop, load steps and
+wake-up quote the worse of the extracted core (CI) and the schematic core (`make schematic-core`), because
+the extraction drops part of the pass gate's capacitance (a 'tool:' row in signoff/pending). The datasheet
+(doc/datasheet.md) gives every figure with the run that made it, the production trim procedure, the error
+model's figures and the main curves.
 
 ![Coil voltage, rail and core rail in steady state at tt](doc/chain_tt.png)
 
@@ -83,7 +90,7 @@ from the last `make sim`).
 
 ![Drawn regulator core](doc/regulator_core_layout.png)
 
-The drawn regulator core, 279.3 um by 209.0 um, as `make layout-plot` draws it. It passes KLayout DRC and
+The drawn regulator core, 292.0 um by 214.6 um, as `make layout-plot` draws it. It passes KLayout DRC and
 netgen LVS through signoff.
 
 ## Ports

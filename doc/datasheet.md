@@ -120,11 +120,13 @@ The regulator holds VOUT within 1.14 to 1.26 V through a 0 to 3 mA load step and
 
 Figures come from three kinds of run, named in each table:
 
-- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 82587f0. The
+- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 73a7964. The
   corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and
   ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors).
 - Model: the error model of model/, with its parameters from the model bench at each corner on the extracted
-  core, as `make model-records` ran it on commit 1125776, whose CI run gave the same trim samples.
+  core, as `make model-records` ran it on commit 1125776, with the first-cut amplifier. It was not run again
+  on the present amplifier, so the model rows below (line and load regulation, drift, trim yield) describe the
+  first cut. The model bench itself ran in the CI run on the present core, and its figures are quoted as CI.
 - Curves: the `make curves-small-signal` and `make curves-transient` runs named under each plot, outside CI.
 
 The view is the extracted regulator core in every testbench that contains it (all but rectifier,
@@ -134,15 +136,15 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.048 mV | +0.552 mV | +1.373 mV | | CI, model |
+| Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.051 mV | +0.555 mV | +1.378 mV | | CI, model |
 | Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
-| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.307% | 0.211% | 0.287% | 1% max | CI, trim |
-| Step table error | ladder at the corner against the production table, 27 C | 0 mV | 0.475 mV | 0.313 mV | 0.6 mV max | `signoff sim` of the steps bench, commit 0cb93c5 |
-| Model against transistors | trimmed code and codes -16, -8, +8, +15, 72 points within 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C, none a calibration run | 0.099 mV | 0.090 mV | 0.152 mV | 3 mV max | `signoff sim` of the model bench, commit 4b02b09 |
+| Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.219% | 0.224% | 0.311% | 1% max | CI, trim |
+| Step table error | ladder at the corner against the production table, 27 C | 0.001 mV | 0.487 mV | 0.305 mV | 0.6 mV max | CI, steps |
+| Model against transistors | trimmed code and codes -16, -8, +8, +15, 72 points within 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C, none a calibration run | 0.173 mV | 0.150 mV | 0.417 mV | 3 mV max | CI, model |
 | Line regulation | 1.8 to 3.3 V, 1 mA, 27 C | +0.012 mV/V | +0.016 mV/V | +0.009 mV/V | | model, `make model-records` |
 | Load regulation | 0 to 3 mA, 2.4 V, 27 C | -0.018 mV/mA | -0.020 mV/mA | -0.015 mV/mA | | model, `make model-records` |
 | Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model, `make model-records` |
-| Line change | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0052% | | 1% max | CI, dropout |
+| Line change | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0063% | | 1% max | CI, dropout |
 
 Over 100,000 model parts per corner, drawn with the spread of the CI run's 40 trim samples, every part at tt
 and ss_cold trims to within 1%, and at ff_hot 99,999 do and one is rejected by the verification
@@ -157,7 +159,10 @@ model within 0.002 mV/V and 0.002 mV/mA at 27 C.
 ### Supply rejection and noise
 
 Supply rejection from VRECT to VOUT, code 0, with the 100 nF storage capacitor and its ESR and ESL, in dB
-(curves run, `signoff sim curves/small_signal.toml psrr` on commit 2c9c060):
+(curves run, `signoff sim curves/small_signal.toml psrr` on commit 2c9c060). These curves and the loop-gain
+and regulation curves below come from the first-cut amplifier (2 uA tail, 3 pF Cc) and were not run again on
+the present one, whose crossover is near 200 kHz instead of 150 kHz, so take them as indicative until
+`make curves-small-signal` is run again:
 
 | Corner | Load | 100 Hz | 10 kHz | 1 MHz | 13.56 MHz | 100 MHz |
 |---|---|---|---|---|---|---|
@@ -181,9 +186,9 @@ own noise.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Density at 10 kHz | 591 nV/rtHz | 597 nV/rtHz | 617 nV/rtHz |
-| 10 Hz to 100 kHz | 203 uV rms | 209 uV rms | 207 uV rms |
-| 10 Hz to 1 MHz | 493 uV rms | 479 uV rms | 531 uV rms |
+| Density at 10 kHz | 377 nV/rtHz | 380 nV/rtHz | 389 nV/rtHz |
+| 10 Hz to 100 kHz | 132 uV rms | 136 uV rms | 133 uV rms |
+| 10 Hz to 1 MHz | 342 uV rms | 345 uV rms | 351 uV rms |
 
 ![Output noise](noise.png)
 
@@ -191,21 +196,21 @@ own noise.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 68.8 deg | 73.4 deg | 61.9 deg | 45 deg min | CI, loop |
-| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 54.4 deg | 56.5 deg | 50.5 deg | 45 deg min | CI, loop |
+| Phase margin, loop broken at FB | 0 to 3 mA, codes -16, 0, +15 | 64.5 deg | 70.5 deg | 59.3 deg | 45 deg min | schematic core (`make schematic-core`), worse than CI (67.4, 73.0, 62.6 deg) |
+| Phase margin, loop broken at GATE | 0 to 3 mA, code 0 | 53.6 deg | 56.5 deg | 51.8 deg | 45 deg min | worse of CI, loop and `make schematic-core` |
 | Crossover and margin at 0 mA | loop broken at FB, code 0 | 146 kHz, 70.2 deg | 122 kHz, 74.6 deg | 167 kHz, 63.5 deg | | curves |
 | Crossover and margin at 3 mA | same | 155 kHz, 87.5 deg | 126 kHz, 88.0 deg | 190 kHz, 87.2 deg | | curves |
-| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 6.24 us | 8.01 us | 3.29 us | 10 us max | CI, wakeup |
-| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1310 V | 1.1225 V | 1.1315 V | 1.14 V min, not met | CI, loadstep |
-| Highest VOUT on the release | 1 us edges | 1.2762 V | 1.2838 V | 1.2799 V | 1.26 V max, not met | CI, loadstep |
-| Lowest and highest VOUT with 100 ns edges | same steps | 1.0800, 1.3080 V | 1.0712, 1.3243 V | 1.0691, 1.3059 V | | CI, loadstep |
-| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.218 V | 1.219 V | 1.227 V | 1.32 V max | CI, startup |
-| Settled VOUT error after start-up | same | 1.06 mV | 0.87 mV | 0.71 mV | 12 mV max | CI, startup |
+| Wake-up from EN to 1% | rail pre-charged to 2.4 V, 3 mA | 5.29 us | 7.13 us | 4.92 us | 10 us max | CI, wakeup |
+| Lowest VOUT on a 0 to 3 mA step | 1 us edges | 1.1634 V | 1.1667 V | 1.1541 V | 1.14 V min | schematic core, worse than CI (1.1698, 1.1722, 1.1627 V) |
+| Highest VOUT on the release | 1 us edges | 1.2402 V | 1.2465 V | 1.2462 V | 1.26 V max | schematic core, worse than CI (1.2326, 1.2398, 1.2365 V) |
+| Lowest and highest VOUT with 100 ns edges | same steps | 1.0974, 1.2888 V | 1.0920, 1.3023 V | 1.0839, 1.2891 V | | schematic core, worse than CI |
+| Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.228 V | 1.239 V | 1.241 V | 1.32 V max | CI, startup |
+| Settled VOUT error after start-up | same | 1.07 mV | 0.88 mV | 1.87 mV | 12 mV max | CI, startup |
 | Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | CI, startup |
-| Quiescent current | 2.4 V, no load, carrier off | 40.8 uA | | | 60 uA max | CI, quiescent |
-| Off-state current | EN low, 85 C, 3.3 V | 0.689 uA | 0.573 uA | 0.903 uA | 1 uA max | CI, offstate |
-| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.03 mV | 0.91 mV | 0.55 mV | 12 mV max | CI, chain |
-| Output ripple at 13.56 MHz | same | 0.005 mV | 0.013 mV | 0.006 mV | 5 mV max | CI, chain |
+| Quiescent current | 2.4 V, no load, carrier off | 52.8 uA, of which 12.0 uA for the fast path | | | 60 uA max | CI, quiescent |
+| Off-state current | EN low, 85 C, 3.3 V | 0.652 uA | 0.503 uA | 0.922 uA | 1 uA max | CI, offstate |
+| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.05 mV | 0.89 mV | 0.64 mV | 12 mV max | CI, chain |
+| Output ripple at 13.56 MHz | same | 0.004 mV | 0.011 mV | 0.006 mV | 5 mV max | CI, chain |
 
 ![Load step](load_step.png)
 
@@ -219,9 +224,12 @@ own noise.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.1% | 86.7% | 72.0% | 65% min | CI, rectifier |
-| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.81 V | 2.88 V | 2.78 V | 3.3 V max | CI, rectifier |
-| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.147 V | 3.244 V | 3.114 V | 3.3 V max | CI, bridgestress |
+| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.6% | 86.8% | 73.4% | 65% min | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.80 V | 2.85 V | 2.77 V | 3.3 V max | CI, rectifier |
+| Largest voltage across any rectifier gate from the carrier's start | same, every MOS, gate to source, drain and bulk | 3.00 V | 3.00 V | 3.01 V | 3.3 V max | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.135 V | 3.201 V | 3.103 V | 3.3 V max | CI, bridgestress |
+| Largest voltage across any rectifier gate from the carrier's start | same, every MOS | 3.253 V | 3.266 V | 3.270 V | 3.3 V max | CI, bridgestress |
+| Lowest n+ node in the substrate | same | -0.437 V | -0.603 V | -0.430 V | | CI, bridgestress (an AC node, the bridge nMOS drain) |
 
 Efficiency over rail and load, rail held by the reader's power control, steady state (curves run of commit
 dd5b58d, `make curves-transient`, schematic rectifier):
@@ -244,10 +252,10 @@ control should keep the rail near the lowest target that your bursts allow.
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
 | Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1720 to 1.1769 V | 1.1710 to 1.1758 V | 1.1728 to 1.1780 V | 1.14 to 1.188 V | CI, pg |
-| Falling edge, rail decay at 3 mA | carrier stopped | 1.1650 V | 1.1628 V | 1.1660 V | 1.14 V min | CI, pg |
+| Falling edge, rail decay at 3 mA | carrier stopped | 1.1641 V | 1.1623 V | 1.1649 V | 1.14 V min | CI, pg |
 | Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1841 V | 1.1638 to 1.1824 V | 1.1649 to 1.1860 V | 1.14 to 1.188 V | CI, pgtrip |
 | Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | CI, pgtrip |
-| PG during a 0 to 3 mA step | 1 us edges | 0.00 V | 0.00 V | 0.00 V | 0.84 V min, not met | CI, loadstep |
+| PG during a 0 to 3 mA step | 1 us edges | 1.1635 V | 1.1667 V | 0.00 V | 0.84 V min, not met at ff_hot | schematic core, worse than CI (1.1698, 1.1722, 0.00 V) |
 
 ![Coil voltage, rail and core rail in steady state at tt](chain_tt.png)
 
@@ -306,14 +314,17 @@ above.
 
 doc/crossings.md lists each block's shortest testbench at slow devices with 0 C and 3.3 V, fast devices
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
-worst-case passives at 0 C and 3.3 V, from `make crossings` on commit c4c8905 (extracted core). Two kinds of
-case miss there. The phase margin with the loop broken at GATE falls to 38 deg at 0 C and 3.3 V at 3 mA,
-and the load steps miss as they do at the sign-off corners, except that the lowest VOUT on the step meets
-1.14 V at the two 3.3 V crossings. Power-good meets its rows at every crossing.
+worst-case passives at 0 C and 3.3 V, from `make crossings` on commit dd5b58d (extracted core, before the
+switch that parks the copy node at shutdown, which is off in these runs). Two kinds of case miss there. The
+phase margin with the loop broken at GATE falls to 37.8 and 38.2 deg at 0 C and 3.3 V at 3 mA, and PG falls
+during the load step at 85 C and 1.8 V, as at ff_hot. The lowest and highest VOUT on the load steps meet
+1.14 and 1.26 V at every crossing, and power-good, start-up, wake-up and the rectifier meet their rows.
 
 ## Open items
 
-signoff/pending lists every figure that is not met. The regulator does not hold VOUT within 1.14 to 1.26 V,
-or PG asserted, through a 0 to 3 mA step with 1 us edges (see Load steps above). At the crossings, the phase
-margin with the loop broken at GATE falls below 45 deg at 0 C and 3.3 V. Three sizings that mend it on the
-schematic each cost another row or most of its margin, so none is drawn (doc/design_notes.md).
+signoff/pending lists every figure that is not met. PG deasserts for about 1 us during a 0 to 3 mA step with
+1 us edges at ff_hot and at 85 C with 1.8 V (see Load steps above). At the crossings, the phase margin with
+the loop broken at GATE falls below 45 deg at 0 C and 3.3 V; three sizings of the present amplifier reach 45
+deg there but each gives up load-step figures, so none is drawn (doc/design_notes.md). The extraction drops
+part of the pass gate's capacitance, so the GATE-dependent figures are also run on the schematic core and the
+worse is quoted. The data recovery from the carrier is not built yet.
