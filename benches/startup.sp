@@ -1,10 +1,9 @@
 jelvreg start-up from a rail ramp
 .include spice/jelvreg.spice
 
-* KLU factors the extracted core's coupled matrix many times faster than the
-* default solver. Its operating point is the unpowered state at the start of
-* both ramps.
-.option klu
+* Keep the default solver. With the redrawn core, KLU took 939 s of CPU at
+* ff_hot against about 4 minutes for the default solver, with the same figures.
+* The operating point is the unpowered state at the start of both ramps.
 
 .subckt ramp_case SUPPLY VOUT
 * rail source and storage capacitor

@@ -447,6 +447,7 @@ The first clean-clone CI run of the redrawn core (of commit 54145f1, stopped bef
 
 - The plateau transients of the trim and model benches stopped in their first 2 ns under KLU, with the time step collapsing on VRECT. The same decks ran on the default solver, and without the wiring capacitances under KLU. A deck that stalls this way within its first 10 ns now runs again on the default solver (model/plateaus.py), which costs about 30% more CPU time on that deck.
 - The pg bench, whose five cases each hold an extracted core, took steps near 60 ns through its slow ramps under KLU and had not finished after 20 minutes of CPU at any corner, with reltol of 1e-3 as well. On the default solver it takes the 0.5 us maximum step after the first 20 us, so it runs without KLU now.
+- In the clean-clone CI run of commit 73a7964, which passed in 39 min 23 s, the startup bench under KLU took 939 s of CPU at ff_hot and was the last bench to finish. On the default solver the same deck gives the same figures (vout_peak_v 1.2414 V and settle_error_mv 1.867 at ff_hot, 1.2389 V and 0.877 at ss_cold) in about 4 minutes, and the planted bias fault still leaves bias_ua at 5e-5 uA at ff_hot (`signoff sim` runs on a copy of the tree), so the startup bench runs without KLU too. The whole CI was not run again after that change.
 - The operating points of the chain (all corners) and of the model bench's noise run failed or went astray at ss_cold: the chain's fell back to a transient operating point that left the rail at 4.07 V with the carrier stopped, and the noise run converged at VOUT 1.024 V. Both decks now start Newton with GATE near its level at 1 mA (0.9 V and 0.95 V below the rail), from which both converge at every corner.
 
 ### Time step at the power-good falling edge
