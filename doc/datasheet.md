@@ -267,10 +267,10 @@ The plot shows the chain testbench at tt from the CI run, drawn by curves/plot_c
 The pg and loadstep testbenches start powered down from a state that they set (uic, with the storage
 capacitors charged), because their operating points otherwise need ngspice's transient fallback at ss_cold.
 The trim and model testbenches reach every closed-loop point through plateaus of a transient for the same
-reason, and the steps testbench steps the ladder through its codes in a transient. The chain, pg, loadstep,
-startup, wakeup, quiescent, offstate, trim, model and steps testbenches select the KLU solver for their
+reason, and the steps testbench steps the ladder through its codes in a transient. The chain, loadstep,
+wakeup, quiescent, offstate, trim, model and steps testbenches select the KLU solver for their
 transients, which factors the extracted core's matrix many times faster. The model testbench's .noise run
-keeps the default solver, because KLU breaks .noise, and a plateau transient whose time step collapses in its first 10 ns under KLU, as it does on the redrawn core at tt, is run again on the default solver. The chain runs at a relative tolerance of 1e-3, which moves its figures by
+keeps the default solver, because KLU breaks .noise, and a plateau transient whose time step collapses in its first 10 ns under KLU, as it does on the redrawn core at tt, is run again on the default solver. The pg and startup testbenches keep the default solver, which ran them faster on the redrawn core, and pg takes its ramps in steps of at most 0.25 us, because a PG edge stalled the time step at ss_cold with 0.5 us. The chain runs at a relative tolerance of 1e-3, which moves its figures by
 at most 0.003 mV against 1e-4. The extracted netlist carries a shunt of 1 pS from every node to ground
 (gshunt), at most 3.3 pA a node, without which its operating points fail. The kit's MOS models drop their
 own estimate of overlap and fringe capacitance in the extracted netlist (pre_layout=0), and the extraction
