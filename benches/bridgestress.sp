@@ -1,10 +1,10 @@
-Rectifier device voltages at 3.25 V and 3 mA
+Rectifier device voltages at 3.3 V and 3 mA
 
 .include spice/jelvreg.spice
 
-.param rail = 3.25
+.param rail = 3.3
 .param precharge = {rail}
-.param load = 1.083k
+.param load = 1.1k
 .param emf_start = 0.82
 .include benches/carrier_hold.inc
 

@@ -48,9 +48,11 @@ lstore STORE_ESL 0 0.5n
 * damp the ESL above 3 GHz, where ngspice otherwise stalls at PG's falling edge
 rstore_damp STORE_ESL 0 10
 
-* pre-charge the rail, released only in the decay run
+* pre-charge the rail through 1 ohm, released only in the decay run
+* The conductance follows RELEASE down its 0.1 us ramp, because a switch
+* model's jump stalled the time step at the release.
 vprecharge PRECHARGE 0 {vdd}
-sprecharge PRECHARGE RAIL RELEASE 0 precharge_switch
+bprecharge PRECHARGE RAIL i = v(RELEASE) * (v(PRECHARGE) - v(RAIL))
 
 * coil at rest, tied to VSS through 1 Gohm
 lcoil AC1 COIL 1.2u
@@ -84,7 +86,6 @@ xhighest rail ref_ramp vout_highest pg_highest ok_highest ramp_case bit3=1 bit2=
 vrelease release 0 pwl(0 1 1 1)
 xunloaded rail_unloaded release vout_unloaded pg_unloaded decay_case
 xloaded rail_loaded release vout_loaded pg_loaded decay_case RLOAD=400
-.model precharge_switch sw vt=0.5 ron=1 roff=1e12
 .ic v(rail_unloaded)={vdd} v(rail_loaded)={vdd}
 vsupply_probe supply_probe 0 {vdd}
 
@@ -139,6 +140,10 @@ alter @vrelease[pwl] = [ 0 1 60u 1 60.1u 0 ]
 let stop = (supply - 1.0) / 200 + 550e-6
 echo "pg: rail decays, at most $&stop s"
 stop when v(rail_unloaded) lt 1.0
+
+* Tighten the truncation error test for the decays, because at the default
+* the time step collapsed near PG's falling edges after 2 us steps.
+option trtol=1
 tran 0.1u $&stop 0 2u uic
 if length(time) > 1
   let end = time[length(time) - 1]

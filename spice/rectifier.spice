@@ -39,7 +39,8 @@ XCF FEED VSS cap_cmim w=25u l=25u ; 0.94 pF, holds FEED
 * FEED forms in a few cycles but XRF alone needs tens of us to charge VG, and until then the AC
 * nodes dip to -0.6 V and overstress the pMOS gates. XCK lifts VG with FEED, and XMR drains any
 * excess. Before the carrier, VG rests at VGREST, because a bridge nMOS drain reaches VRECT plus
-* the pMOS drop in the first cycles, while VG is kicked down by the other AC node's swing.
+* the pMOS drop in the first cycles, while VG is kicked down by the other AC node's swing. A rest
+* level of 0.14 V keeps that drain within 3.3 V of VG on a 3.3 V rail.
 XCK FEED VG cap_cmim w=54u l=54u ; 4.4 pF against about 26 pF on VG, a 0.45 V lift from a 3.2 V FEED step
 
 * pMOS gate coupling
@@ -53,16 +54,16 @@ XRU2 VRECT PGATE2 VSS rhigh w=0.5u l=3676u ; matched to XRU1
 
 * gate clamp
 * The clamp sits a fifth of VRECT less one pMOS threshold below VRECT. Do not raise it, because
-* at 3.25 V and 3 mA the gate top plus the nMOS drop is already 3.2 V. The divider runs without
+* at 3.3 V and 3 mA the gate top plus the nMOS drop is already 3.2 V. The divider runs without
 * the carrier too, so that the clamp holds the gates from the first cycle of a carrier start.
 * XMCX lowers the level by about 0.1 V until FEED has formed and VG has caught up.
-XMC1 VSS CLAMP PGATE1 PGATE1 sg13_hv_pmos w=2u l=0.5u ng=1 ; about 0.3 uA/um in its pulses, the density of XMCR
+XMC1 VSS CLAMP PGATE1 PGATE1 sg13_hv_pmos w=2u l=0.5u ng=1 ; about 0.3 uA/um in its pulses, twice the density of XMCR
 XMC2 VSS CLAMP PGATE2 PGATE2 sg13_hv_pmos w=2u l=0.5u ng=1 ; matched to XMC1
-XMCR CLAMPREF CLAMPREF VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; 0.3 uA/um at 0.3 uA
-XRCU CLAMPREF CLAMP VSS rhigh w=0.5u l=550u ; 1.6 Mohm, a fifth of the divider
-XRCD CLAMP CLAMPMID VSS rhigh w=0.5u l=673u ; 2 Mohm, shorted while the carrier is off
-XRCE CLAMPMID VGREST VSS rhigh w=0.5u l=1421u ; 4.3 Mohm, 0.3 uA at 3.0 V with XRCD and XRCT
-XRCT VGREST VSS VSS rhigh w=0.5u l=60u ; 0.18 Mohm, rests VG at 0.08 V, for about 50 nA more bridge leakage at ff_hot and 85 C
+XMCR CLAMPREF CLAMPREF VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; 0.15 uA/um at 0.15 uA
+XRCU CLAMPREF CLAMP VSS rhigh w=0.5u l=1100u ; 3.2 Mohm, a fifth of the divider
+XRCD CLAMP CLAMPMID VSS rhigh w=0.5u l=1346u ; 4 Mohm, shorted while the carrier is off
+XRCE CLAMPMID VGREST VSS rhigh w=0.5u l=2737u ; 8.3 Mohm, 0.15 uA at 3.0 V with XRCD and XRCT
+XRCT VGREST VSS VSS rhigh w=0.5u l=225u ; 0.68 Mohm, rests VG at 0.14 V, where the bridge leaks about 0.27 uA at ff_hot, 85 C and 3.3 V
 XMCX CLAMPMID FEED CLAMP VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, on with FEED near VSS and off once FEED passes CLAMP
 XCCL VRECT CLAMP cap_cmim w=40u l=40u ; 2.4 pF, holds CLAMP against the clamp gate kick
 
