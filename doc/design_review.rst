@@ -283,8 +283,9 @@ path into the loop, slow rail ramps and start-up, wake-up and the rail decay aft
 Faults found by later runs
 --------------------------
 
-These faults were found by the crossings run, by the clean-clone CI run of commit 50e1713 and while the
-production trim was built. Each row names the runs that show it and its outcome.
+These faults were found by the crossings run, by the clean-clone CI run of commit 50e1713, while the
+production trim was built and by a bridgestress run with the rail at 3.3 V. Each row names the runs that
+show it and its outcome.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +331,11 @@ production trim was built. Each row names the runs that show it and its outcome.
      - The first step comes at 90 us.
      - loadstep at ff_hot: 1.1315 V and 1.2799 V with PG dropping, and at tt the same figures as before
        (1.1310 V and 1.2762 V).
+   * - X3
+     - A carrier start on a 3.3 V rail at 3 mA puts 3.320 V on a bridge nMOS gate at ff_hot.
+     - Low
+     - VG rests at 0.14 V, the divider at half current.
+     - bridgestress reads 3.250 V or less.
 
 Review of the drawn core
 ------------------------

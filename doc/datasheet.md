@@ -52,6 +52,8 @@ schematics with estimated wire loads.
 
 The coil drives AC1 and AC2, and the bridge charges VRECT. The bridge nMOS gates share one node held one
 threshold above VSS by a replica, so their drop is small, and the replica is fed only while the carrier runs.
+Without the carrier that node rests at about 0.14 V, so that a carrier starting at full amplitude on a rail
+charged to 3.3 V leaves every rectifier device within 3.3 V from gate to source, drain and bulk.
 The bridge pMOS gates follow the opposite AC node through coupling capacitors and are clamped below VRECT, so
 no gate sees the coil's full differential peak, also when the carrier restarts on a charged rail. Your reader's
 power control must hold the carrier so that VRECT stays at its target between 1.8 and 3.3 V. The storage
@@ -316,15 +318,24 @@ doc/crossings.md lists each block's shortest testbench at slow devices with 0 C 
 with 85 C and 1.8 V, slow devices with best-case passives at 85 C and 1.8 V, and fast devices with
 worst-case passives at 0 C and 3.3 V, from `make crossings` on commit dd5b58d (extracted core, before the
 switch that parks the copy node at shutdown, which is off in these runs). Two kinds of case miss there. The
-phase margin with the loop broken at GATE falls to 37.8 and 38.2 deg at 0 C and 3.3 V at 3 mA, and PG falls
-during the load step at 85 C and 1.8 V, as at ff_hot. The lowest and highest VOUT on the load steps meet
-1.14 and 1.26 V at every crossing, and power-good, start-up, wake-up and the rectifier meet their rows.
+phase margin with the loop broken at GATE falls to 37.8 deg at slow devices and 38.2 deg at fast devices with
+worst-case passives, both at 0 C, 3.3 V and 3 mA, and PG falls during the load step at 85 C and 1.8 V, as at
+ff_hot. The lowest and highest VOUT on the load steps meet 1.14 and 1.26 V at every crossing, and
+power-good, start-up, wake-up and the rectifier meet their rows. The rectifier and bridgestress testbenches
+also meet their rows at the four crossings with the present rectifier (`signoff sim` runs of commit 142361e,
+doc/design_notes.md).
+
+The GATE-break margin is low with the rail at 3.3 V and 3 mA, from 0 to 85 C, and not only at the
+crossings. With typical devices it is 42.9, 43.6 and 44.99 deg at 0, 27 and 85 C (`signoff sim` loop runs at
+tt with the rail at 3.3 V, commit 142361e, extracted core), while the margin with the loop broken at FB
+stays at 65.3 deg or more, so the phase margin row holds. At ff_hot the GATE-break margin is 51.8 deg.
 
 ## Open items
 
 signoff/pending lists every figure that is not met. PG deasserts for about 1 us during a 0 to 3 mA step with
-1 us edges at ff_hot and at 85 C with 1.8 V (see Load steps above). At the crossings, the phase margin with
-the loop broken at GATE falls below 45 deg at 0 C and 3.3 V; three sizings of the present amplifier reach 45
-deg there but each gives up load-step figures, so none is drawn (doc/design_notes.md). The extraction drops
+1 us edges at ff_hot and at 85 C with 1.8 V (see Load steps above). The phase margin with the loop broken
+at GATE falls below 45 deg with the rail at 3.3 V and 3 mA, from 0 to 85 C, to 37.8 deg at least (slow
+devices, 0 C). Three sizings of the present amplifier reach 45 deg at the 0 C crossings, but each gives up
+load-step figures, so none is drawn (doc/design_notes.md). The extraction drops
 part of the pass gate's capacitance, so the GATE-dependent figures are also run on the schematic core and the
 worse is quoted. The data recovery from the carrier is not built yet.

@@ -84,7 +84,7 @@ Figures from `signoff sim` runs, one corner at a time, with the rectifier on its
 
 The chain (whole macro on the carrier, extracted core) reads vout_error_mv 1.037, 0.902 and 0.547 and ripple_mvpp 0.004, 0.012 and 0.007 at tt, ss_cold and ff_hot, against 1.026, 0.907, 0.554 and 0.005, 0.013, 0.006 before (section CI time with the model benches), and coil_peak_v 3.773 V at ff_hot against 3.792 V for the old rectifier in the same deck (an ngspice run of that `signoff sim` deck). The pg bench at ss_cold still meets its rows (1.171 to 1.176 V, decay_fall_3ma_v 1.163 V).
 
-The largest device voltage is now the bridge nMOS gate to drain in the first 150 ns of a carrier start at 3.25 V, 30 to 47 mV inside the limit; in steady state the largest is the bridge pMOS gate (gate_stress_v). The lowest n-type node is always a bridge nMOS drain, and nothing else goes below VSS.
+After this fix the largest device voltage was the bridge nMOS gate to drain in the first 150 ns of a carrier start at 3.25 V, 30 to 47 mV inside the limit; in steady state the largest is the bridge pMOS gate (gate_stress_v). The lowest n-type node is always a bridge nMOS drain, and nothing else goes below VSS.
 
 The figures marked short come from 1.5 to 40 us ngspice runs of the bridgestress circuit (or, where said, of the rectifier alone) outside signoff. Tried first and dropped:
 
@@ -95,6 +95,38 @@ The figures marked short come from 1.5 to 40 us ngspice runs of the bridgestress
 | Pump hung from VRECT, 1 um XMK, 2 um XMF with wells on NFEED, 4 um XMFE | NFEED stayed near 2.2 V; bridge nMOS gate-drain 3.35 to 3.50 V (short) | The pump top forward-biased the XMF wells, so FEED formed late. XMF wells moved to VRECT and the devices widened (XMK 2 um, XMF 4 um, XMFE 10 um). |
 | As kept, with the XMCX well moved from VRECT to CLAMP | bridgestress and rectifier within 1 mV and 0.01 points of the figures above | Reverted. The chain's operating point at ss_cold (rail set by .ic) then failed and its transient fallback took the rail to 4.1 V, so chain printed no output figures. With FEED resting at VG's 0.08 V, XMCX keeps 3.22 V or less from gate to well (short). |
 | As kept, with VG resting at 0.065 V and 9.6 pF XCG | bridge nMOS gate-drain 3.291 V at ff_hot (short) | Too little margin. A 0.09 V rest gave 3.272 V but about 70 nA more off-state current at ff_hot (DC operating point), so the rest level is 0.08 V with the larger XCG. |
+
+### Bridge nMOS gate at a carrier start on a 3.3 V rail
+
+The stress rows held the rail at 3.25 V, 50 mV below the top of its range. With the rail at 3.3 V and 3 mA and the carrier starting at full amplitude at t = 0, the bridge nMOS gate to drain reached 3.302 V at tt, 3.295 V at ss_cold and 3.320 V at ff_hot in the second carrier cycle. The high AC node then sits 60 to 90 mV above the rail, because its pMOS carries the tank current into the storage capacitor, while the other node's swing kicks VG down from its 0.08 V rest to 0.017 to 0.035 V. FEED lifts VG only from the third cycle on. The bridgestress testbench now holds the rail at 3.3 V.
+
+VG must rest higher, but the rest level sets the bridge's idle leakage, about an e-fold per 44 mV at ff_hot, 85 C and 3.3 V. There the rectifier drew 0.92 uA without the carrier, of which 0.63 uA went down the clamp divider, 0.23 uA through the pull-ups and 0.06 uA through the bridge. The divider now runs at half its current, each resistor twice as long, and its foot XRCT rests VG at 0.14 V, where the bridge leaks 0.27 uA.
+
+The currents and the lowest VG come from short ngspice runs of the rectifier alone (DC currents at ff_hot, 85 C and 3.3 V) and of the first 3 us of the bridgestress deck. The other figures come from `signoff sim` runs at tt, ss_cold and ff_hot.
+
+| Change | Figures | Result |
+|---|---|---|
+| VG rest 0.17 V (XRCT 135 um), divider current unchanged | device_stress_v 3.207, 3.219 and 3.232 V, offstate 1.319 uA at ff_hot | Dropped. The bridge leaked 0.46 uA. |
+| Divider at half its current, VG rest 0.14 V, XMCR 0.5 um wide to keep its current density | 3.234, 3.243 and 3.255 V, efficiency 75.86% and offstate 0.810 uA at ff_hot | Dropped. The chain's operating point at ss_cold failed gmin and source stepping, and its transient fallback left the rail at 4.07 V with the carrier stopped. |
+| As above with XMCR 1 um by 1 um | 3.239, 3.235 and 3.263 V, efficiency 70.77% at ff_hot | Dropped, 2.6 points below the efficiency that it replaced. |
+| As above with XMCR as it was, 1 um by 0.5 um at half its former current | below | Kept. |
+
+Figures before (the CI run of commit 73a7964, and for bridgestress a `signoff sim` run of the 3.3 V deck on commit 80322a5) and after (`signoff sim` runs of commit 142361e), rectifier on its schematic and core extracted where a testbench holds it:
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bridgestress | device_stress_v, before | 3.302 | 3.295 | 3.320 |
+| bridgestress | device_stress_v, after | 3.230 | 3.250 | 3.250 |
+| bridgestress | gate_stress_v, before | 3.174 | 3.237 | 3.142 |
+| bridgestress | gate_stress_v, after | 3.219 | 3.214 | 3.193 |
+| rectifier | efficiency_pct, before and after | 85.59, 85.97 | 86.84, 86.77 | 73.36, 78.14 |
+| rectifier | pmos_gate_start_max_v, before and after | 2.801, 2.845 | 2.853, 2.862 | 2.767, 2.816 |
+| rectifier | device_stress_v, before and after | 2.996, 2.933 | 2.996, 2.936 | 3.010, 2.945 |
+| offstate | current_ua, before and after | 0.652, 0.483 | 0.503, 0.339 | 0.922, 0.818 |
+| chain | vout_error_mv, before and after | 1.047, 1.048 | 0.89, 0.898 | 0.644, 0.649 |
+| pg | decay_fall_3ma_v, before and after | 1.1641, 1.1642 | 1.1623, 1.1624 | 1.1649, 1.1649 |
+
+At 1 mA (3.3 kohm) on the 3.3 V rail, device_stress_v is 3.232, 3.245 and 3.252 V. The quiescent current at tt is 52.63 uA against 52.76 uA, and the startup figures did not move. At the four crossings (crossings/crossings.toml, `signoff sim` of rectifier and bridgestress on commit 142361e) device_stress_v is 3.250 V at ss_cold_3v3 and ff_hot_1v8, 3.266 V at ss_bcs_hot_1v8, where the bridge pMOS gate sets it, and 3.222 V at ff_wcs_cold_3v3, and the efficiency is 86.77, 78.14, 84.11 and 86.42%.
 
 ## Regulator core
 
@@ -275,7 +307,7 @@ With the powered-down start that replaced the transient fallback, VOUT at ff_hot
 
 ### GATE-break margin at 0 C and 3.3 V (open)
 
-The crossings run (`make crossings`, doc/crossings.md) finds the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. A later `signoff sim crossings/crossings.toml loop --corner ff_wcs_cold_3v3` run on the extracted core gives the same 38.27 deg. The margin falls with load, from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA, where GATE sits at 2.31 V. The FB-break margin at the same crossings is 72.7 deg or more.
+The crossings run (`make crossings`, doc/crossings.md) finds the margin with the loop broken at GATE at 37.97 deg with slow devices and 38.27 deg with fast devices and wcs passives, both at 0 C and 3.3 V on the extracted core, against 45 deg. A later `signoff sim crossings/crossings.toml loop --corner ff_wcs_cold_3v3` run on the extracted core gives the same 38.27 deg. The margin falls with load, from 74 deg at no load to 48 deg at 1 mA and 38 deg at 3 mA, where GATE sits at 2.31 V. The FB-break margin at the same crossings is 72.7 deg or more. The case is not confined to 0 C: with the rail at 3.3 V and 3 mA the GATE-break margin stays below 45 deg from 0 to 85 C, and with typical devices it is 42.89, 43.56 and 44.99 deg at 0, 27 and 85 C (`signoff sim` loop runs at tt with vdd 3.3 V on commit 142361e, extracted core), with the FB-break margin at 65.3 deg or more.
 
 Broken at GATE, the loop runs through the pass device onto the 1 nF load, back through Cc into the CC node, and through the cascode XMCASR and the shield onto GATE. Above the output pole the pass device and the load integrate, Cc differentiates and GATE integrates, so the loop gain falls at 20 dB a decade and crosses over near gm_pass Cc / (2 pi C_load C_gate). The next pole is the CC node, where the cascode's source must take the current through Cc, at about (gm + gmb of XMCASR) / (2 pi (Cc + C_CC)). The margin is what that pole and the ones above it leave at the crossover.
 
@@ -411,7 +443,7 @@ signoff reads a `*` after a device as part of the line, so a size comment writte
 
 The chain testbench first aimed the rail at the corner supply and let a peak detector cap the coil's differential peak at 3.3 V. At ff_hot the rail started at 3.3 V and had to fall about 0.4 V through a 1 mA load, which takes longer than the 30 us run, so the rail was still drifting and no figure was printed. A later version held the rail at 2.85 V, which left the macro untested with the carrier between 2.85 and 3.3 V.
 
-The rail target is now the corner supply or 3.25 V, whichever is lower, and the testbench starts the storage capacitor at that target. The coil is no longer capped, because the bridgestress bench judges the bridge devices at 3.25 V and 3 mA. The testbench prints the coil's differential peak as coil_peak_v (2.84 V at tt and 3.69 V at ff_hot, schematic, `signoff sim` chain runs). At ff_hot the rail is held at 3.255 V and the output error is 0.38 mV. It prints no output figures when the rail is more than 50 mV from its target.
+The rail target is now the corner supply or 3.25 V, whichever is lower, and the testbench starts the storage capacitor at that target. The coil is no longer capped, because the bridgestress bench judges the bridge devices with the rail at 3.3 V and 3 mA. The testbench prints the coil's differential peak as coil_peak_v (2.84 V at tt and 3.69 V at ff_hot, schematic, `signoff sim` chain runs). At ff_hot the rail is held at 3.255 V and the output error is 0.38 mV. It prints no output figures when the rail is more than 50 mV from its target.
 
 ### Comparisons in control scripts
 
@@ -453,6 +485,12 @@ The first clean-clone CI run of the redrawn core (of commit 54145f1, stopped bef
 ### Time step at the power-good falling edge
 
 At ss_cold the unloaded rail decay stopped with 'timestep too small' on the rail node at the instant PG fell, where the hysteresis switch makes the comparator regenerative, so the row had no falling edge. A 10 ohm resistor across the 0.5 nH ESL of the storage model cured it. It damps the ESL only above about 3 GHz and leaves the model unchanged at the carrier and below. A maximum step of 0.5 us instead of 2 us also cured it, at about twice the CPU time, and both gave the same falling edge (1.1644 V).
+
+### Time step at the pre-charge release and in the decays
+
+With the rectifier's divider at half its current, the pg testbench's decays stopped with 'timestep too small' at ff_hot, on the loaded rail about 2 us before PG fell. A 1 us maximum step cured ff_hot, but then tt stopped at the release of the pre-charge switch (60.05 us) and ss_cold at the unloaded case's PG edge (1.526 ms). Copies of the deck that run only the decays reproduced each stop in a minute or two. Small changes moved the stops rather than removing them: with the ESL shorted and a smooth release together, ff_hot still stopped with 2 us steps and ss_cold with 1.5 us steps, and a tighter truncation error test alone still stopped at the switch's release.
+
+The pre-charge is now a conductance of v(RELEASE) siemens, which follows the release ramp from 1 S to zero where the switch model jumped from 1 ohm to 1 Tohm, and the decays run with trtol=1 instead of the default 7. With both, the decay-only decks passed at tt, ss_cold and ff_hot with 1, 1.5 and 2 us maximum steps (nine runs, loaded falls within 0.1 mV of one another at each corner), and the whole testbench gives 1.1642, 1.1624 and 1.1649 V for the loaded fall against 1.1641, 1.1623 and 1.1649 V in the CI run of commit 73a7964. The ramps keep the default trtol.
 
 ## Error model and production trim
 
