@@ -234,17 +234,17 @@ own noise.
 | Lowest n+ node in the substrate | same | -0.437 V | -0.603 V | -0.430 V | | CI, bridgestress (an AC node, the bridge nMOS drain) |
 
 Efficiency over rail and load, rail held by the reader's power control, steady state (curves run of commit
-dd5b58d, `make curves-transient`, schematic rectifier):
+142361e, `make curves-transient`, schematic rectifier):
 
 | Rail | tt, 0.3 mA | tt, 1 mA | tt, 3 mA | ss_cold, 1 mA | ff_hot, 1 mA |
 |---|---|---|---|---|---|
-| 1.8 V | 84.2% | 81.4% | 76.0% | 81.4% | 80.5% |
-| 2.4 V | 85.2% | 84.9% | 81.1% | 85.3% | 82.0% |
-| 3.0 V | 81.4% | 85.6% | 83.8% | 86.8% | 73.4% |
-| 3.3 V | 73.1% | 83.6% | 84.0% | 87.0% | 64.5% |
+| 1.8 V | 84.2% | 81.5% | 76.0% | 81.7% | 80.5% |
+| 2.4 V | 85.0% | 84.9% | 81.1% | 85.3% | 82.9% |
+| 3.0 V | 82.8% | 86.0% | 83.9% | 86.8% | 78.1% |
+| 3.3 V | 78.2% | 85.2% | 84.5% | 87.0% | 71.2% |
 
 The specification sets the efficiency at 3.0 V and 1 mA. At higher rails and light loads the efficiency
-falls, most at ff_hot (64.5% at 3.3 V and 1 mA). The losses were not broken down by device. Your power
+falls, most at ff_hot (71.2% at 3.3 V and 1 mA). The losses were not broken down by device. Your power
 control should keep the rail near the lowest target that your bursts allow.
 
 ![Rectifier efficiency](efficiency.png)
