@@ -28,8 +28,8 @@ testbench simulates its extracted netlist. The rectifier, bias and power-good st
 ## Results
 
 The table is spec/table.md of the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of
-commit 73a7964, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
-whole run took 39 min 23 s on 8 cores and ended in SIGNOFF OPEN for the macro (25 of 26 spec items, the open
+commit 1f6f090, with the one row of `signoff run signoff/regulator_core.toml` from the same run last. The
+whole run took 12 min 12 s on 8 cores and ended in SIGNOFF OPEN for the macro (25 of 26 spec items, the open
 one in signoff/pending, and both planted faults caught) and SIGNOFF PASS for the drawn core. Worst is the
 worst value over the corners tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C) and ff_hot (3.3 V, 85 C), and over the 40
 mismatch samples of each corner where the row has them. The last column gives the view. Every testbench that
@@ -42,32 +42,32 @@ at the code that the production trim picks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Rectifier efficiency at 1 mA on a pre-charged 3.0 V rail, steady state (schematic) | at least 65 | 73.358 | % | ff_hot | 73.358 | 86.84 | met | schematic |
+| Rectifier efficiency at 1 mA on a pre-charged 3.0 V rail, steady state (schematic) | at least 65 | 78.138 | % | ff_hot | 78.138 | 86.769 | met | schematic |
 | Output error after trim at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C and 0 to 3 mA | at most 1 | 0.3106 | % | ff_hot sample 27 | 0.0265 | 0.3106 | met | extracted core |
 | Output change from a 2.4 V to a 1.8 V rail at 3 mA, slow and 0 C | at most 1 | 0.0063291 | % | ss_cold | 0.0063291 | 0.0063291 | met | extracted core |
 | Loop phase margin from the ladder current alone up to 3 mA | at least 45 | 59.258 | deg | ff_hot | 59.258 | 88.269 | met | schematic core (make schematic-core), worse than extracted |
 | Wake-up from enable to within 1% of the final output, rail pre-charged to 2.4 V, 3 mA | at most 10 | 7.1266 | us | ss_cold | 4.9222 | 7.1266 | met | extracted core |
-| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 52.758 | uA | tt | 52.758 | 52.758 | met | extracted core |
+| Quiescent current of the whole macro at 2.4 V and no load | at most 60 | 52.627 | uA | tt | 52.627 | 52.627 | met | extracted core |
 | Model's trimmed output against the transistors | at most 3 | 0.4166 | mV | ff_hot | 0.1503 | 0.4166 | met | model against extracted core |
-| Off-state current at 85 C and 3.3 V | at most 1 | 0.92249 | uA | ff_hot temp=85 vdd=3.3 | 0.50345 | 0.92249 | met (stretch) | extracted core |
+| Off-state current at 85 C and 3.3 V | at most 1 | 0.81842 | uA | ff_hot temp=85 vdd=3.3 | 0.33866 | 0.81842 | met (stretch) | extracted core |
 | Output ripple at the carrier frequency | at most 5 | 0.011 | mV | ss_cold | 0.004 | 0.011 | met (stretch) | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.047 | mV | tt | 1.047 | 1.047 | met | extracted core |
-| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.047 | mV | tt | 0.644 | 1.047 | met | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA, typical | at most 12 | 1.048 | mV | tt | 1.048 | 1.048 | met | extracted core |
+| Carrier to 1.20 V output through the whole macro at the nominal trim code, 1 mA | at most 12 | 1.048 | mV | tt | 0.649 | 1.048 | met | extracted core |
 | Output voltage at which power-good rises on a slow ramp and falls during a rail decay | at least 1.14, at most 1.188 | 1.178 | V | ff_hot | 1.171 | 1.178 | met | extracted core |
 | Bias current after start-up from a slow and a fast rail ramp | at least 0.5 | 0.81119 | uA | ss_cold | 0.81119 | 1.3762 | met | extracted core |
 | Phase margin with the loop broken at GATE, which also opens the local Cc loop, ladder current alone up to 3 mA | at least 45 | 51.762 | deg | ff_hot | 51.762 | 66.131 | met | extracted core |
-| Largest gate-source, gate-drain or gate-well voltage of any bridge or dummy pMOS, rail near 3.3 V at 3 mA | at most 3.3 | 3.2006 | V | ss_cold | 3.1029 | 3.2006 | met | schematic |
-| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device from the carrier start at t = 0, rail held at 3.25 V at 3 mA | at most 3.3 | 3.2698 | V | ff_hot | 3.2527 | 3.2698 | met | schematic |
-| Largest gate voltage of any bridge pMOS while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.8529 | V | ss_cold | 2.7665 | 2.8529 | met | schematic |
-| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 3.0101 | V | ff_hot | 2.9959 | 3.0101 | met | schematic |
-| Output voltage at the falling edge of power-good during a rail decay at 3 mA | at least 1.14 | 1.1623 | V | ss_cold | 1.1623 | 1.1649 | met | extracted core |
+| Largest gate-source, gate-drain or gate-well voltage of any bridge or dummy pMOS, rail held at 3.3 V at 3 mA | at most 3.3 | 3.2191 | V | tt | 3.1929 | 3.2191 | met | schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device from the carrier start at t = 0, rail held at 3.3 V at 3 mA | at most 3.3 | 3.25 | V | ss_cold | 3.2305 | 3.25 | met | schematic |
+| Largest gate voltage of any bridge pMOS while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.8623 | V | ss_cold | 2.8158 | 2.8623 | met | schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any rectifier MOS device while the carrier starts at full amplitude on a pre-charged 3.0 V rail at 1 mA | at most 3.3 | 2.9447 | V | ff_hot | 2.9328 | 2.9447 | met | schematic |
+| Output voltage at the falling edge of power-good during a rail decay at 3 mA | at least 1.14 | 1.1624 | V | ss_cold | 1.1624 | 1.1649 | met | extracted core |
 | Peak output during start-up from a rail ramp with EN tied to the rail, unloaded | at most 1.32 | 1.2414 | V | ff_hot | 1.2172 | 1.2414 | met | extracted core |
 | Output error after each start-up ramp with EN tied to the rail, unloaded | at most 12 | 1.867 | mV | ff_hot | 0.877 | 1.867 | met | extracted core |
 | Output voltage at which power-good rises on a slow ramp and falls as the rail decays, on 40 mismatch samples | at least 1.14, at most 1.188 | 1.186 | V | ff_hot sample 26 | 1.1638 | 1.186 | met | schematic |
 | Output voltage at the falling edge of power-good as the rail falls at 30 mV/us, on 40 mismatch samples | at least 1.14 | 1.1427 | V | ss_cold sample 28 | 1.1427 | 1.1656 | met | schematic |
 | Lowest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at least 1.14 | 1.1541 | V | ff_hot | 1.1541 | 1.1667 | met | schematic core (make schematic-core), worse than extracted |
 | Highest output during a 0 to 3 mA load step and its release with 1 us edges, rail from a source | at most 1.26 | 1.2465 | V | ss_cold | 1.2402 | 1.2465 | met | schematic core (make schematic-core), worse than extracted |
-| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.00011729 | V | ff_hot | -0.00011729 | 1.1722 | missed | extracted core |
+| Lowest power-good level during a 0 to 3 mA load step and its release with 1 us edges, 70% of the 1.20 V rail | at least 0.84 | -0.00011728 | V | ff_hot | -0.00011728 | 1.1722 | missed | extracted core |
 | Production trim's verification at the picked code accepts the sample (1) or rejects it (0) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met | extracted core |
 | Largest difference between the ladder's step table at 27 C and the production trim table, as output voltage at 1.20 V | at most 0.6 | 0.4866 | mV | ss_cold | 0.0009 | 0.4866 | met | extracted core |
 | Loop phase margin of the drawn regulator core from the ladder current alone up to 3 mA (extracted) | at least 45 | 62.555 | deg | ff_hot | 62.555 | 88.683 | met | extracted core |

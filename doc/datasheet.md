@@ -122,7 +122,7 @@ The regulator holds VOUT within 1.14 to 1.26 V through a 0 to 3 mA load step and
 
 Figures come from three kinds of run, named in each table:
 
-- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 73a7964. The
+- CI: the `signoff run signoff/jelvreg.toml` that `.ci/run` made on a clean clone of commit 1f6f090. The
   corners are tt (2.4 V, 27 C), ss_cold (1.8 V, 0 C, slow devices, worst-case resistors and capacitors) and
   ff_hot (3.3 V, 85 C, fast devices, best-case resistors and capacitors).
 - Model: the error model of model/, with its parameters from the model bench at each corner on the extracted
@@ -139,7 +139,7 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
 | Output error at code 0, nominal devices | 27 C, 2.4 V, 1 mA | +1.051 mV | +0.555 mV | +1.378 mV | | CI, model |
-| Output at code 0, mean and sigma of 40 samples | same | 1.20196 V, 7.87 mV | 1.20147 V, 7.92 mV | 1.20229 V, 7.81 mV | | CI, trim, read by `make model-records` |
+| Output at code 0, mean and sigma of 40 samples | same | 1.20192 V, 5.06 mV | 1.20143 V, 5.09 mV | 1.20223 V, 5.04 mV | | CI, trim |
 | Error after trim, worst of 40 samples | code chosen at 27 C, 2.4 V, 1 mA, held over 1.8 to 3.3 V, 0 to 85 C, 0 to 3 mA | 0.219% | 0.224% | 0.311% | 1% max | CI, trim |
 | Step table error | ladder at the corner against the production table, 27 C | 0.001 mV | 0.487 mV | 0.305 mV | 0.6 mV max | CI, steps |
 | Model against transistors | trimmed code and codes -16, -8, +8, +15, 72 points within 1.8 to 3.3 V, 0 to 3 mA, 0 to 85 C, none a calibration run | 0.173 mV | 0.150 mV | 0.417 mV | 3 mV max | CI, model |
@@ -148,10 +148,13 @@ bridgestress and pgtrip), and the rectifier, bias and power-good are schematics.
 | Output drift | 0 to 85 C, code 0, 2.4 V, 1 mA | -10.1 ppm/K | -9.7 ppm/K | -10.4 ppm/K | | model, `make model-records` |
 | Line change | 2.4 V to 1.8 V at 3 mA, slow, 0 C | | 0.0063% | | 1% max | CI, dropout |
 
-Over 100,000 model parts per corner, drawn with the spread of the CI run's 40 trim samples, every part at tt
-and ss_cold trims to within 1%, and at ff_hot 99,999 do and one is rejected by the verification
-(`make model-records`, doc/curves/trim_yield.csv). The untrimmed error of a part is set by mismatch. Its sigma is about 7.9 mV (0.66%), so 3 sigma (24 mV) lies
-well within the range of VOUT at code 0 that the production trim accepts (see Trim). The model's output drift comes from the trim switches, whose
+The untrimmed error of a part is set by mismatch. Its sigma over the 40 trim samples of the CI run is 5.06,
+5.09 and 5.04 mV (0.42%) at tt, ss_cold and ff_hot, so 3 sigma (15.3 mV at most) lies well within the range
+of VOUT at code 0 that the production trim accepts (see Trim). The yield estimate of `make model-records`
+(doc/curves/trim_yield.csv) was drawn with the first-cut amplifier's larger spread of about 7.9 mV, from the
+trim samples of the CI run of commit 1125776. Over 100,000 model parts per corner with that spread, every
+part at tt and ss_cold trims to within 1%, and at ff_hot 99,999 do and one is rejected by the verification.
+The model's output drift comes from the trim switches, whose
 resistance rises with temperature while the rppd ladder ratio does not move. The line and load regulation at
 the other temperatures and loads are in doc/curves/line_load.csv, from the curves run, and agree with the
 model within 0.002 mV/V and 0.002 mV/mA at 27 C.
@@ -209,10 +212,10 @@ own noise.
 | Peak VOUT at start-up | EN tied to the rail, 1 us and 1 ms ramps, no load | 1.228 V | 1.239 V | 1.241 V | 1.32 V max | CI, startup |
 | Settled VOUT error after start-up | same | 1.07 mV | 0.88 mV | 1.87 mV | 12 mV max | CI, startup |
 | Bias current after start-up | same | 1.01 uA | 0.81 uA | 1.38 uA | 0.5 uA min | CI, startup |
-| Quiescent current | 2.4 V, no load, carrier off | 52.8 uA, of which 12.0 uA for the fast path | | | 60 uA max | CI, quiescent |
-| Off-state current | EN low, 85 C, 3.3 V | 0.652 uA | 0.503 uA | 0.922 uA | 1 uA max | CI, offstate |
-| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.05 mV | 0.89 mV | 0.64 mV | 12 mV max | CI, chain |
-| Output ripple at 13.56 MHz | same | 0.004 mV | 0.011 mV | 0.006 mV | 5 mV max | CI, chain |
+| Quiescent current | 2.4 V, no load, carrier off | 52.6 uA, of which 12.0 uA for the fast path | | | 60 uA max | CI, quiescent |
+| Off-state current | EN low, 85 C, 3.3 V | 0.483 uA | 0.339 uA | 0.818 uA | 1 uA max | CI, offstate |
+| Output error from the carrier | code 0, 1 mA, rail at the corner supply, at most 3.25 V | 1.05 mV | 0.90 mV | 0.65 mV | 12 mV max | CI, chain |
+| Output ripple at 13.56 MHz | same | 0.004 mV | 0.011 mV | 0.005 mV | 5 mV max | CI, chain |
 
 ![Load step](load_step.png)
 
@@ -226,12 +229,12 @@ own noise.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Efficiency | 1 mA, rail held at 3.0 V, steady state | 85.6% | 86.8% | 73.4% | 65% min | CI, rectifier |
-| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.80 V | 2.85 V | 2.77 V | 3.3 V max | CI, rectifier |
-| Largest voltage across any rectifier gate from the carrier's start | same, every MOS, gate to source, drain and bulk | 3.00 V | 3.00 V | 3.01 V | 3.3 V max | CI, rectifier |
-| Largest pMOS gate voltage from the carrier's start | rail held at 3.25 V, 3 mA | 3.135 V | 3.201 V | 3.103 V | 3.3 V max | CI, bridgestress |
-| Largest voltage across any rectifier gate from the carrier's start | same, every MOS | 3.253 V | 3.266 V | 3.270 V | 3.3 V max | CI, bridgestress |
-| Lowest n+ node in the substrate | same | -0.437 V | -0.603 V | -0.430 V | | CI, bridgestress (an AC node, the bridge nMOS drain) |
+| Efficiency | 1 mA, rail held at 3.0 V, steady state | 86.0% | 86.8% | 78.1% | 65% min | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | full-amplitude start on a 3.0 V rail, 1 mA | 2.85 V | 2.86 V | 2.82 V | 3.3 V max | CI, rectifier |
+| Largest voltage across any rectifier gate from the carrier's start | same, every MOS, gate to source, drain and bulk | 2.93 V | 2.94 V | 2.94 V | 3.3 V max | CI, rectifier |
+| Largest pMOS gate voltage from the carrier's start | full-amplitude start, rail held at 3.3 V, 3 mA | 3.219 V | 3.214 V | 3.193 V | 3.3 V max | CI, bridgestress |
+| Largest voltage across any rectifier gate from the carrier's start | same, every MOS | 3.230 V | 3.250 V | 3.250 V | 3.3 V max | CI, bridgestress |
+| Lowest n+ node in the substrate | same | -0.396 V | -0.560 V | -0.427 V | | CI, bridgestress (an AC node, the bridge nMOS drain) |
 
 Efficiency over rail and load, rail held by the reader's power control, steady state (curves run of commit
 142361e, `make curves-transient`, schematic rectifier):
@@ -254,7 +257,7 @@ control should keep the rail near the lowest target that your bursts allow.
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
 | Trip points at VOUT | rising on a slow ramp and falling in a rail decay, codes -16, 0, +15 | 1.1720 to 1.1769 V | 1.1710 to 1.1758 V | 1.1728 to 1.1780 V | 1.14 to 1.188 V | CI, pg |
-| Falling edge, rail decay at 3 mA | carrier stopped | 1.1641 V | 1.1623 V | 1.1649 V | 1.14 V min | CI, pg |
+| Falling edge, rail decay at 3 mA | carrier stopped | 1.1642 V | 1.1624 V | 1.1649 V | 1.14 V min | CI, pg |
 | Trip points at VOUT, 40 samples | VOUT and rail driven, rising and slow fall | 1.1648 to 1.1841 V | 1.1638 to 1.1824 V | 1.1649 to 1.1860 V | 1.14 to 1.188 V | CI, pgtrip |
 | Falling edge at 30 mV/us, 40 samples | VOUT and rail driven | 1.1485 V | 1.1427 V | 1.1512 V | 1.14 V min | CI, pgtrip |
 | PG during a 0 to 3 mA step | 1 us edges | 1.1635 V | 1.1667 V | 0.00 V | 0.84 V min, not met at ff_hot | schematic core, worse than CI (1.1698, 1.1722, 0.00 V) |
@@ -272,7 +275,7 @@ The trim and model testbenches reach every closed-loop point through plateaus of
 reason, and the steps testbench steps the ladder through its codes in a transient. The chain, loadstep,
 wakeup, quiescent, offstate, trim, model and steps testbenches select the KLU solver for their
 transients, which factors the extracted core's matrix many times faster. The model testbench's .noise run
-keeps the default solver, because KLU breaks .noise, and a plateau transient whose time step collapses in its first 10 ns under KLU, as it does on the redrawn core at tt, is run again on the default solver. The pg and startup testbenches keep the default solver, which ran them faster on the redrawn core, and pg takes its ramps in steps of at most 0.25 us, because a PG edge stalled the time step at ss_cold with 0.5 us. The chain runs at a relative tolerance of 1e-3, which moves its figures by
+keeps the default solver, because KLU breaks .noise, and a plateau transient whose time step collapses in its first 10 ns under KLU, as it does on the redrawn core at tt, is run again on the default solver. The pg and startup testbenches keep the default solver, which ran them faster on the redrawn core, and pg takes its ramps in steps of at most 0.25 us, because a PG edge stalled the time step at ss_cold with 0.5 us. The pg decays run with a tighter truncation error test (trtol=1), and their pre-charge is released by a conductance that follows a 0.1 us ramp, because a switch's jump and PG's falling edges stalled the time step there. The chain runs at a relative tolerance of 1e-3, which moves its figures by
 at most 0.003 mV against 1e-4. The extracted netlist carries a shunt of 1 pS from every node to ground
 (gshunt), at most 3.3 pA a node, without which its operating points fail. The kit's MOS models drop their
 own estimate of overlap and fringe capacitance in the extracted netlist (pre_layout=0), and the extraction
@@ -294,7 +297,8 @@ at rails and loads on and between the calibration values. The
 model leaves out the interaction of rail and load, the change of loop gain with the code, the reference's
 error and noise, and the carrier ripple. `make model-records` writes the code table over temperature
 (doc/curves/code_table.csv), the model's figures at each corner (doc/curves/model.csv) and a trim yield
-estimate from the spread of the CI run's trim samples (doc/curves/trim_yield.csv).
+estimate from the spread of the trim samples of the CI run of commit 1125776, with the first-cut amplifier
+(doc/curves/trim_yield.csv).
 
 ## Layout
 
