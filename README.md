@@ -77,7 +77,7 @@ ff_hot, where VOUT dips to 1.163 V on the extracted core and 1.154 V on the sche
 falling trip. VOUT stays within 1.14 to 1.26 V through the steps at every corner. Ten attempts, the analysis
 that bounds them and the review of the kept design are in doc/design_notes.md and doc/design_review.rst. The
 crossings (doc/crossings.md) add the same PG case at 85 C and 1.8 V. With the rail at 3.3 V and 3 mA, from
-0 to 85 C, the margin with the loop broken at GATE falls below 45 deg, to 37.8 deg at least (slow devices,
+0 to 85 C, the margin with the loop broken at GATE falls below 45 deg, to 38.3 deg at least (slow devices,
 0 C), and six sizings were tried for it. The rows on the loop, load steps and
 wake-up quote the worse of the extracted core (CI) and the schematic core (`make schematic-core`), because
 the extraction drops part of the pass gate's capacitance (a 'tool:' row in signoff/pending). The datasheet
