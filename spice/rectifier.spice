@@ -39,8 +39,8 @@ XCF FEED VSS cap_cmim w=25u l=25u ; 0.94 pF, holds FEED
 * FEED forms in a few cycles but XRF alone needs tens of us to charge VG, and until then the AC
 * nodes dip to -0.6 V and overstress the pMOS gates. XCK lifts VG with FEED, and XMR drains any
 * excess. Before the carrier, VG rests at VGREST, because a bridge nMOS drain reaches VRECT plus
-* the pMOS drop in the first cycles, while VG is kicked down by the other AC node's swing. A rest
-* level of 0.14 V keeps that drain within 3.3 V of VG on a 3.3 V rail.
+* the pMOS drop in the first cycles, while VG is kicked down by the other AC node's swing. The rest
+* level keeps that drain within 3.3 V of VG on a 3.3 V rail.
 XCK FEED VG cap_cmim w=54u l=54u ; 4.4 pF against about 26 pF on VG, a 0.45 V lift from a 3.2 V FEED step
 
 * pMOS gate coupling
